@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/neve_sar.toml
 RTL := rtl/rlsb_encode.sv rtl/rlsb_decode.sv rtl/sar_logic.sv
 
-.PHONY: all cosim netlists rtl-tests search-exhaustive pytest test demo signoff blocks frame-time clean
+.PHONY: all cosim netlists rtl-tests search-exhaustive pytest test demo signoff blocks frame-time crossings clean
 
 all: netlists cosim
 
@@ -29,12 +29,21 @@ build/rtl/search/tb_search: $(RTL) tests/rtl/tb_search.sv
 	verilator --binary --timing -Wno-fatal --top-module tb_search -Mdir build/rtl/search \
 	    $(RTL) tests/rtl/tb_search.sv -o tb_search > build/rtl/search.log 2>&1 || { tail -30 build/rtl/search.log; exit 1; }
 
+# comparator of the search runs: 3 sigma of offset (offset bench, 20 draws at tt: sigma 4.54 mV)
+# and the worst noise estimate (noise bench at ff_hot: 331 uV rms), in LSB of 2.344 mV
+OFFSET_HIGH := +offset_lsb=5.81 +noise_lsb=0.141 +seed=1
+OFFSET_LOW := +offset_lsb=-5.81 +noise_lsb=0.141 +seed=2
+
 # encoder and decoder in Icarus, the search in Verilator (every eighth previous code)
 rtl-tests: build/rtl/tb_codec build/rtl/search/tb_search
 	vvp -n build/rtl/tb_codec | tee build/rtl/tb_codec.log | grep -v '^\S*: \$$finish'
 	grep -q '^1 passed, 0 failed' build/rtl/tb_codec.log
 	build/rtl/search/tb_search +step=8 | tee build/rtl/tb_search.log | grep -E 'search:|control:|passed'
 	grep -q '^1 passed, 0 failed' build/rtl/tb_search.log
+	build/rtl/search/tb_search +step=8 $(OFFSET_HIGH) | tee build/rtl/tb_search_offset_high.log | grep -E 'comparator:|search:|control:|passed'
+	grep -q '^1 passed, 0 failed' build/rtl/tb_search_offset_high.log
+	build/rtl/search/tb_search +step=8 $(OFFSET_LOW) | tee build/rtl/tb_search_offset_low.log | grep -E 'comparator:|search:|control:|passed'
+	grep -q '^1 passed, 0 failed' build/rtl/tb_search_offset_low.log
 
 # every previous code to every input, about a minute
 search-exhaustive: build/rtl/search/tb_search
@@ -59,6 +68,10 @@ blocks:
 # CPU time of one frame of the whole circuit at tt and ss_cold
 frame-time: all
 	scripts/frame_time.sh
+
+# shortest benches at the crossings of the ranges, outside CI; rewrites doc/crossings.md
+crossings: all
+	scripts/crossings.sh
 
 clean:
 	rm -rf build

@@ -22,7 +22,7 @@
 .param vh={vdd/2}
 .csparam vdd_c={vdd}
 
-xdut inp inn clk comp_en decision avdd 0 comparator
+xdut inp inn clk comp_en 0 decision avdd avdd 0 comparator
 
 * switched supply as the power-down header leaves it
 vsup vsup 0 {vdd}

@@ -3,8 +3,13 @@
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid
 + cycles0 cycles1 cycles2 cycles3 cycles4
 
+* the logic's first gate on decision, on DVDD (tied to AVDD)
+* A bridge draws no current and has no threshold, so the bridge reads this kit gate's output
+* and decision sees a real load.
+xdecision_gate decision vss vss avdd avdd decision_logic sky130_fd_sc_hd__buf_1
+
 * logic inputs
-ain [clk rst_n start pd msb_first decision] [dclk drst_n dstart dpd dmsb ddecision] logic_in
+ain [clk rst_n start pd msb_first decision_logic] [dclk drst_n dstart dpd dmsb ddecision] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 alogic [dclk drst_n dstart dpd dmsb ddecision]

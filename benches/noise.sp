@@ -19,7 +19,7 @@
 .csparam vdd_c={vdd}
 .options sparse
 
-xdut inp inn clk comp_en decision avdd 0 comparator
+xdut inp inn clk comp_en 0 decision avdd avdd 0 comparator
 
 vsup vsup 0 {vdd}
 rsup vsup avdd 1k

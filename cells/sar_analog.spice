@@ -73,7 +73,7 @@ xswitchp inp top_p sample avdd vss boot_switch
 xswitchn inn top_n sample avdd vss boot_switch
 
 * comparator, decision 1 = top_p > top_n
-xcmp top_p top_n clk_cmp comp_en decision cmp_supply vss comparator
+xcmp top_p top_n clk_cmp comp_en pd_cell decision cmp_supply avdd vss comparator
 
 * common mode and power-down
 xpd  pd_cell div_top div_bottom cmp_supply vcm avdd vss power_down

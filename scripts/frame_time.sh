@@ -11,6 +11,6 @@ for corner in tt ss_cold; do
     [ -n "$log" ] || { echo "$corner: no run log"; exit 1; }
     seconds=$(grep -m1 'Transient analysis time' "$log" | awk '{print $NF}')
     [ -n "$seconds" ] || { echo "$corner: no transient time in $log"; exit 1; }
-    # 236 us of transient: 11 us of wake-up idle and 14 frames of 16 us
-    python3 -c "print('$corner: %.1f s of transient, %.1f s a frame (sequence bench, 14 frames)' % ($seconds, $seconds / (236 / 16)))"
+    # 252 us of transient: 11 us of wake-up idle and 15 frames of 16 us
+    python3 -c "print('$corner: %.1f s of transient, %.1f s a frame (sequence bench, 15 frames)' % ($seconds, $seconds / (252 / 16)))"
 done

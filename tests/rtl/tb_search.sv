@@ -17,6 +17,24 @@ module tb_search;
     int code_errors = 0, cycle_errors = 0, known_trials = 0, residue_errors = 0, conversions = 0;
     int max_cycles = 0, lower = 0, upper = 1023;
 
+    // comparator offset and noise in LSB (+offset_lsb, +noise_lsb, +seed); the input sits at
+    // the centre of its code, and the decision is taken on input + noise - offset
+    real offset_lsb = 0.0, noise_lsb = 0.0;
+    int unsigned noise_state = 32'd1;
+    bit ideal_comparator = 1'b1;
+
+    // xorshift32, the same sequence on every simulator
+    function automatic real uniform();
+        noise_state ^= noise_state << 13;
+        noise_state ^= noise_state >> 17;
+        noise_state ^= noise_state << 5;
+        return (real'(noise_state) + 1.0) / 4294967297.0;
+    endfunction
+
+    function automatic real gaussian();
+        return $sqrt(-2.0 * $ln(uniform())) * $cos(2.0 * 3.14159265358979 * uniform());
+    endfunction
+
     function automatic int threshold(input logic [19:0] lines);
         int value;
         value = int'(lines[18]);
@@ -26,18 +44,23 @@ module tb_search;
         return value + int'(lines[19]);
     endfunction
 
-    // ideal comparator, fired on the falling edge
+    // comparator, fired on the falling edge
     always @(negedge clk) if (comp_en) begin
-        int trial, residue;
-        trial   = threshold(dac);
+        int trial, residue, limit;
+        bit above;
+        trial = threshold(dac);
+        if (ideal_comparator)
+            above = input_code >= trial;
+        else
+            above = real'(input_code) + 0.5 + noise_lsb * gaussian() - offset_lsb >= real'(trial);
         residue = input_code - trial;
-        if (trial <= lower || trial > upper) known_trials++;
+        limit = 512 + overrange(input_code) + int'($ceil(offset_lsb < 0 ? -offset_lsb : offset_lsb));
+        if (ideal_comparator && (trial <= lower || trial > upper)) known_trials++;
         // inputs beyond full scale may add their own overrange
-        if (residue > 512 + overrange(input_code) || residue < -512 - overrange(input_code))
-            residue_errors++;
-        decision <= (input_code >= trial);
-        if (input_code >= trial) lower = trial;
-        else                     upper = trial - 1;
+        if (residue > limit || residue < -limit) residue_errors++;
+        decision <= above;
+        if (above) lower = trial;
+        else       upper = trial - 1;
     end
 
     always @(negedge sample) begin
@@ -53,16 +76,25 @@ module tb_search;
         return value < 0 ? 0 : (value > 1023 ? 1023 : value);
     endfunction
 
+    // offset-shifted ideal code of an input at the centre of its code
+    function automatic int shifted(input int value);
+        return ideal(int'($floor(real'(value) + 0.5 - offset_lsb)));
+    endfunction
+
     task automatic convert(input int value, input int expected_cycles = -1);
+        int expected, error;
         input_code = value;
         @(posedge valid);
         conversions++;
-        if (code != 10'(ideal(value))) begin
-            if (code_errors < 10) $display("FAIL code: input %0d gave %0d", value, code);
+        expected = ideal_comparator ? ideal(value) : shifted(value);
+        error = int'(code) - expected;
+        // with offset and noise a code may land one step off near its transition
+        if (ideal_comparator ? error != 0 : (error > 1 || error < -1)) begin
+            if (code_errors < 10) $display("FAIL code: input %0d gave %0d, expected %0d", value, code, expected);
             code_errors++;
         end
         if (cycles > max_cycles) max_cycles = cycles;
-        if (expected_cycles >= 0 && cycles != 5'(expected_cycles)) begin
+        if (ideal_comparator && expected_cycles >= 0 && cycles != 5'(expected_cycles)) begin
             $display("FAIL cycles: to %0d took %0d, expected %0d", value, cycles, expected_cycles);
             cycle_errors++;
         end
@@ -76,6 +108,12 @@ module tb_search;
     localparam logic [19:0] S0Lines = 20'b0101_0101_0101_0101_0101;
     initial begin
         if (!$value$plusargs("step=%d", step)) step = 1;
+        if ($value$plusargs("offset_lsb=%f", offset_lsb)) ideal_comparator = 1'b0;
+        if ($value$plusargs("noise_lsb=%f", noise_lsb)) ideal_comparator = 1'b0;
+        if (!$value$plusargs("seed=%d", noise_state) || noise_state == 0) noise_state = 32'd1;
+        if (!ideal_comparator)
+            $display("comparator: offset %0.3f LSB, noise %0.3f LSB rms, seed %0d; known trials are not counted",
+                     offset_lsb, noise_lsb, noise_state);
         repeat (3) @(posedge clk);
         rst_n = 1'b1;
         start = 1'b1;
@@ -141,8 +179,8 @@ module tb_search;
 
         $display("control: %0d idle errors, %0d power-down errors, %0d wake-up errors (vcm_fast for %0d cycles)",
                  idle_errors, pd_errors, wake_errors, fast_cycles);
-        $display("search: %0d conversions, %0d code errors, %0d cycle errors, %0d known trials taken, %0d residues beyond 512 LSB, at most %0d bit-cycles",
-                 conversions, code_errors, cycle_errors, known_trials, residue_errors, max_cycles);
+        $display("search: %0d conversions, %0d code errors, %0d cycle errors, %0d known trials taken, %0d residues beyond 512 LSB, at most %0d bit-cycles, %0d overruns",
+                 conversions, code_errors, cycle_errors, known_trials, residue_errors, max_cycles, int'(dut.overrun));
         if (code_errors + cycle_errors + known_trials + residue_errors + idle_errors + pd_errors + wake_errors == 0
             && dut.overrun == 1'b0)
             $display("1 passed, 0 failed");
