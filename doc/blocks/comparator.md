@@ -10,7 +10,7 @@ The first stage is an integrating preamp. In reset, two PMOS switches precharge 
 
 The second stage is a cross-coupled latch fed from avdd through two hvt PMOS inputs whose gates are fp and fn. Nothing flows while fp and fn are high, and the latch outputs are held low in reset by two NMOS switches on eval_b. When fp and fn have dropped by about one hvt threshold (0.6 to 0.95 V over the corners), the inputs turn on and the latch regenerates. The side whose first-stage output falls faster (fp when inp > inn) wins, so outp rises and sets the NOR latch. A plain double-tail second stage with NMOS inputs in parallel with the latch was tried first. It drew a crowbar current through the latch for the whole integration, about 100 uA at ff_hot.
 
-The output SR latch is two NOR gates set by outp and reset by outn, followed by an inverter that drives `decision`. Both latch outputs are low through reset, so the SR latch keeps the last result.
+The output SR latch is two NOR gates set by outp and reset by outn. Both latch outputs are low through reset, so the SR latch keeps the last result. The stage that drives `decision` is a NOR of q_b and PD on the always-on AVDD, not an inverter on the switched rail. In power-down the header leaves the comparator's rail to decay through leakage over seconds, and q_b passes mid-rail on the way. The NOR holds `decision` low from the always-on side through all of it, so the logic's first gate never sees a mid-rail input (doc/notes/comparator-output-in-power-down.md).
 
 ## Ports
 
@@ -19,8 +19,10 @@ The output SR latch is two NOR gates set by outp and reset by outn, followed by 
 | inp, inn | in | CDAC top plates, each anywhere in 0.21 to 1.59 V, common mode AVDD/2 |
 | clk | in | 2 MHz bit clock, reset while high, fires on the falling edge |
 | comp_en | in | fires only while high, and low holds the comparator in reset |
-| decision | out | 1 when v(inp) > v(inn) at the firing edge, held until the next firing edge |
-| avdd | supply | switched comparator rail from the power_down header |
+| pd | in | buffered PD on AVDD; high holds decision low |
+| decision | out | 1 when v(inp) > v(inn) at the firing edge, held until the next firing edge; 0 in power-down |
+| supply | supply | switched comparator rail from the power_down header |
+| avdd | supply | always-on AVDD, for the output stage alone |
 | vss | supply | ground |
 
 ## Devices
@@ -40,9 +42,10 @@ All devices are 1.8 V devices with junction areas (0.29 um of diffusion on each 
 | xlatch_rp, xlatch_rn | nfet_01v8 | 0.42 / 0.15 | latch reset on eval_b |
 | xgate_* | pfet_01v8_hvt, nfet_01v8 | 0.84 or 0.42 / 0.15 | clock gate (inverter, NOR2, inverter) |
 | xsr_* | pfet_01v8_hvt, nfet_01v8 | 0.84 / 0.15, 0.42 / 0.15 | NOR SR latch |
-| xout_p, xout_n | pfet_01v8_hvt, nfet_01v8 | 0.84 / 0.15, 0.42 / 0.15 | output inverter |
+| xout_pa, xout_pb | pfet_01v8_hvt | 0.84 / 0.15 | output NOR on AVDD, series pair on pd and q_b |
+| xout_nq, xout_nd | nfet_01v8 | 0.42 / 0.15 | output NOR on AVDD, pull-downs on q_b and pd |
 
-The limiter is at 15 um because the ss model of nfet_01v8 at W = 0.42 um fails its parameter check (negative Pclm) at L = 20 um.
+The limiter is at 15 um because the ss model of nfet_01v8 at W = 0.42 um fails its parameter check (negative Pclm) at L = 20 um. The gate of xlimit and every other device of the two stages sit on the switched rail (`supply`).
 
 ## Results
 
@@ -84,8 +87,24 @@ Both benches were also run once at crossings of the specification's ranges, outs
 | ss_cold at 70 C | 70.4 | 215 | 0 | 273 |
 | ff_hot at 0 C | 37.0 | 365 | 0 | 252 |
 
+## Offset
+
+`benches/offset.sp` finds the input-referred offset at AVDD/2 by a binary search of the differential input: each step is one firing from reset, and 16 halvings of +/-60 mV leave 2 uV. signoff runs it on 20 fixed-seed mismatch draws at tt. The specification sets no limit on the untrimmed offset; the rows comparator_offset and comparator_offset_3sigma print it against a design target of 6 LSB (14 mV) and gate nothing.
+
+| Figure | Value | Run |
+|---|---|---|
+| sigma over 20 draws | 4.54 mV (1.9 LSB) | `signoff sim signoff/neve_sar.toml offset --corner tt --samples 20` |
+| worst draw | 9.61 mV (4.1 LSB) | same |
+| three sigma about the mean | 13.9 mV (5.9 LSB) | same |
+| without mismatch | 0.9 uV | same, `--samples 0` |
+
+The input pair is 1 um^2 a device, set by the 6 fF input capacitance budget of the top plate, and it dominates the offset. The offset shifts every decision of a conversion alike, because the two arrays move the top plates in opposite directions and their common mode stays at the sampled one. tests/rtl/tb_search.sv runs the search with +/-3 sigma of offset and the worst noise estimate, and every code stays within 1 LSB of the offset-shifted ideal.
+
+## Power-down
+
+`benches/pd_decay.sp` holds 16 copies of the comparator with its power_down header, the clock, enable and PD buffers and a kit buffer on `decision` as the logic's first gate, each on its own AVDD source. cmp_supply starts by .ic at eight levels from AVDD to 0, with the latch holding 1 in eight copies and 0 in the others, and PD high with CLK running. The worst AVDD current of a copy is 17.4 nA at tt, 13.4 nA at ss_cold and 38.4 nA at ff_hot, mostly the clock buffer (`signoff sim signoff/neve_sar.toml pd_decay --corner tt,ss_cold,ff_hot`, schematic). The same bench gave 22.7 uA at ff_hot on the first circuit, whose output inverter sat on the switched rail.
+
 ## Not covered yet
 
-- Offset under mismatch has not been simulated. The input pair is 1 um^2 per device and the offset is untrimmed, so it adds to the converter's offset.
 - The comparator has no layout, so all figures are from the schematic with no wire loads inside the cell.
 - The noise figure leaves out the terms named above.

@@ -13,5 +13,5 @@ gave 22.7 uA at ff_hot with the rail at 0.6 AVDD.
 The output inverter is now a NOR of q_b and the buffered PD on the always-on AVDD, so PD
 holds `decision` low from the always-on side whatever the rail does. The worst current
 over the decay is now the clock buffer's and the header's own leakage (pd_decay bench,
-17.4 nA at tt and 37.3 nA at ff_hot). Every whole-circuit bench now reads `decision`
+17.4 nA at tt and 38.4 nA at ff_hot). Every whole-circuit bench now reads `decision`
 through a kit buffer on AVDD, as the logic's first gate.
