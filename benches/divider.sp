@@ -52,26 +52,31 @@ end
 echo "vcm_noise_nv_rthz = $&density"
 
 * wake-up transient
-save v(vcm) v(avdd) v(cmp_supply) v(div_top) v(div_bottom)
-+ v(xdivider.top_a) v(xdivider.top_b) v(xdivider.top_c)
-+ v(xdivider.bottom_a) v(xdivider.bottom_b) v(xdivider.bottom_c)
-+ v(xdivider.fast_top) v(xdivider.fast_bottom) v(xdivider.middle)
+save v(vcm) v(xdivider.window) v(avdd) v(cmp_supply) v(div_top) v(div_bottom) v(xdivider.center)
++ v(xdivider.top1) v(xdivider.top2) v(xdivider.top3)
++ v(xdivider.top4) v(xdivider.top5) v(xdivider.top6)
++ v(xdivider.bottom1) v(xdivider.bottom2) v(xdivider.bottom3)
++ v(xdivider.bottom4) v(xdivider.bottom5) v(xdivider.bottom6)
 + i(vpower_feed) i(vdivider_feed) i(vtop_sense) i(vcmp_sense)
-tran 2n 45u 0 50n
+tran 2n 110u 0 50n
 
 * false operating point check
 let node_max = vecmax(abs(v(div_top)))
 let node_max = max(node_max, vecmax(abs(v(div_bottom))))
 let node_max = max(node_max, vecmax(abs(v(vcm))))
-let node_max = max(node_max, vecmax(abs(v(xdivider.top_a))))
-let node_max = max(node_max, vecmax(abs(v(xdivider.top_b))))
-let node_max = max(node_max, vecmax(abs(v(xdivider.top_c))))
-let node_max = max(node_max, vecmax(abs(v(xdivider.bottom_a))))
-let node_max = max(node_max, vecmax(abs(v(xdivider.bottom_b))))
-let node_max = max(node_max, vecmax(abs(v(xdivider.bottom_c))))
-let node_max = max(node_max, vecmax(abs(v(xdivider.fast_top))))
-let node_max = max(node_max, vecmax(abs(v(xdivider.fast_bottom))))
-let node_max = max(node_max, vecmax(abs(v(xdivider.middle))))
+let node_max = max(node_max, vecmax(abs(v(xdivider.center))))
+let node_max = max(node_max, vecmax(abs(v(xdivider.top1))))
+let node_max = max(node_max, vecmax(abs(v(xdivider.top2))))
+let node_max = max(node_max, vecmax(abs(v(xdivider.top3))))
+let node_max = max(node_max, vecmax(abs(v(xdivider.top4))))
+let node_max = max(node_max, vecmax(abs(v(xdivider.top5))))
+let node_max = max(node_max, vecmax(abs(v(xdivider.top6))))
+let node_max = max(node_max, vecmax(abs(v(xdivider.bottom1))))
+let node_max = max(node_max, vecmax(abs(v(xdivider.bottom2))))
+let node_max = max(node_max, vecmax(abs(v(xdivider.bottom3))))
+let node_max = max(node_max, vecmax(abs(v(xdivider.bottom4))))
+let node_max = max(node_max, vecmax(abs(v(xdivider.bottom5))))
+let node_max = max(node_max, vecmax(abs(v(xdivider.bottom6))))
 echo "divider_max_node_v = $&node_max"
 
 * VCM clamp in power-down
@@ -90,8 +95,8 @@ let error_mv = (vcm_final - v(avdd)[last] / 2) * 1e3
 echo "vcm_error_mv = $&error_mv"
 
 * run length check, drift over the last 10 us
-meas tran vcm_at_35us find v(vcm) at=35u
-let drift_uv = (vcm_final - vcm_at_35us) * 1e6
+meas tran vcm_at_100us find v(vcm) at=100u
+let drift_uv = (vcm_final - vcm_at_100us) * 1e6
 echo "vcm_drift_uv = $&drift_uv"
 
 * precharge level and the step when vcm_fast falls
@@ -102,9 +107,18 @@ let release_step_mv = (vcm_released - vcm_precharged) * 1e3
 echo "vcm_precharge_error_mv = $&precharge_error_mv"
 echo "vcm_release_step_mv = $&release_step_mv"
 
+* reconnect of the isolation switch and the largest error after the precharge
+let half = v(avdd)[0] / 2
+meas tran reconnect when v(xdivider.window)=$&half fall=1 from=7u
+let reconnect_us = (reconnect - 7e-6) * 1e6
+echo "vcm_reconnect_us = $&reconnect_us"
+let after_precharge = time ge 7e-6
+let after_error_mv = vecmax(abs(v(vcm) - vcm_final) * after_precharge) * 1e3
+echo "vcm_after_precharge_mv = $&after_error_mv"
+
 * divider current, settled
-meas tran divider_string avg i(vtop_sense) from=41u to=45u
-meas tran divider_own avg i(vdivider_feed) from=41u to=45u
+meas tran divider_string avg i(vtop_sense) from=106u to=110u
+meas tran divider_own avg i(vdivider_feed) from=106u to=110u
 let divider_na = (divider_string + divider_own) * 1e9
 echo "divider_na = $&divider_na"
 
@@ -120,7 +134,7 @@ echo "pd_leak_comparator_na = $&pd_leak_comparator_na"
 echo "pd_leak_divider_na = $&pd_leak_divider_na"
 
 * comparator supply droop, from 1 us after wake-up
-meas tran supply_min min v(cmp_supply) from=6u to=45u
+meas tran supply_min min v(cmp_supply) from=6u to=110u
 let cmp_droop_mv = (v(avdd)[last] - supply_min) * 1e3
 echo "cmp_droop_mv = $&cmp_droop_mv"
 rusage all

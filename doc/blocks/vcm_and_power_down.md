@@ -3,20 +3,37 @@
 ## Design
 
 VCM is AVDD/2 from two equal res_xhigh_po strings of 5 Mohm each, so the pin sees about
-2.5 Mohm and the divider draws 180 nA at 1.8 V. Each string is four 1.25 Mohm segments,
+2.5 Mohm and the divider draws 180 nA at 1.8 V. Each string is seven 714 kohm segments,
 0.69 um wide. The strings hang from div_top and div_bottom, which power_down connects to
-AVDD and VSS through a header and a footer, and vcm carries 1 pF of MIM decoupling. With
-the 2 pF pin load the time constant is about 7.7 us at tt, far too slow for a wake-up
-within 10 us, so a precharge network takes over while vcm_fast is high.
+AVDD and VSS through a header and a footer. Their midpoint (center) reaches vcm through a
+small isolation switch, and vcm carries 1 pF of MIM decoupling. With the 2 pF pin load the
+time constant is about 7.7 us at tt, far too slow for a wake-up within 10 us, so the
+strings are reconnected for a precharge while vcm_fast is high.
 
-The precharge network is a second divider of two 100 kohm resistors (5.73 um wide, for
-matching) with a switch at each rail and a pass gate from its midpoint to vcm. It draws
-about 9 uA only while vcm_fast is high and brings VCM from ground to within 1 mV of
-its final value in about 1 us. The order in which it turns off matters. The pass gate
-opens first, while it carries almost no current, and the rail switches follow two and
-three inverter delays later. Their skew and channel charge then stay on the floating
-midpoint instead of vcm. The pass gate uses lvt devices to conduct at mid-rail at
-1.62 V. It sees no voltage in power-down, because both rail switches are off then.
+During the precharge all fourteen segments are put in parallel. Every other node of each
+string goes to its rail through a rail switch (top2, top4, top6 to AVDD, bottom1, bottom3,
+bottom5 to VSS), and the nodes in between go to center through junction switches (top1,
+top3, top5, bottom2, bottom4, bottom6). Each segment then lies between a rail and center,
+so vcm is driven from 51 kohm and reaches its level in about 1 us. Because the same
+resistors set both levels, their mismatch moves the precharge level and the settled level
+together, and the two agree to first order. An earlier design took the precharge level
+from a separate 100 kohm pair, and resistor mismatch left up to 2.2 mV for the 2.5 Mohm
+source to remove (see the note on settling under mismatch).
+
+The strings change back to series when vcm_fast falls, and their nodes move by up to
+0.77 V. The charge of that move and the channel charge of the twelve string switches would
+shift vcm by 1 to 2 mV, so vcm is isolated first. The isolation switch (an lvt
+transmission gate) opens one gate delay after vcm_fast falls, and the string switches open
+two inverter delays later. A reconnect delay (2 Mohm onto 0.5 pF, 0.8 to 1.6 us over the
+corners) then closes the isolation switch, once the strings have settled in series. Its
+opening moves vcm by at most 0.15 mV and its closing by at most 0.31 mV. The delay network
+is pulled up while vcm_fast is high and draws no static current.
+
+The rail switches are sized so that the PMOS and NMOS stay within 25 ohm of each other at
+every corner, because a difference between them moves the precharge level by about 1 uV
+per ohm. The junction switches are lvt NMOS, because they must conduct at mid-rail at
+1.62 V; an lvt PMOS would leak nanoamperes at ff_hot between a string node and center in
+run mode.
 
 power_down buffers pd with two inverters into disable (pd, buffered) and enable (its
 complement). A pfet_01v8_hvt header and an NMOS footer switch the divider strings, an
@@ -57,13 +74,15 @@ power_down:
 
 | Cell | Device | Type | W/L (um) | Count | Reason |
 |---|---|---|---|---|---|
-| vcm_divider | main segments | res_xhigh_po_0p69 | l = 396.3 | 8 | 1.25 Mohm each, 0.14% matching a side |
+| vcm_divider | main segments | res_xhigh_po_0p69 | l = 226.49 | 14 | 714 kohm each, 0.1% matching a side |
 | vcm_divider | decoupling | cap_mim_m3_1 | 22.2 x 22.2 | 1 | 1 pF |
-| vcm_divider | precharge resistors | res_xhigh_po_5p73 | l = 284 | 2 | 100 kohm, 0.12% matching |
-| vcm_divider | rail PMOS | pfet_01v8_hvt | 40/0.35 | 1 | about 180 ohm on, low leakage |
-| vcm_divider | rail NMOS | nfet_01v8 | 8/0.35 | 1 | about 180 ohm on |
-| vcm_divider | pass gate | nfet_01v8_lvt, pfet_01v8_lvt | 2/0.35 each | 2 | mid-rail conduction, balanced injection |
-| vcm_divider | drive inverters | nfet_01v8, pfet_01v8_hvt | 0.42 to 2 / 0.5 | 6 | sequencing, low leakage |
+| vcm_divider | isolation switch | nfet_01v8_lvt, pfet_01v8_lvt | 1/0.35 each | 2 | mid-rail conduction, edge feedthrough near 0.4 mV |
+| vcm_divider | junction switches | nfet_01v8_lvt | 4/0.35 | 6 | 3 kohm at mid-rail at ss_cold, no PMOS leakage |
+| vcm_divider | rail PMOS | pfet_01v8_hvt | 20/0.15 | 3 | about 200 ohm on, within 25 ohm of the NMOS |
+| vcm_divider | rail NMOS | nfet_01v8 | 4/0.15 | 3 | about 200 ohm on |
+| vcm_divider | drive inverters | nfet_01v8, pfet_01v8_hvt | 0.42 to 2 / 0.5 | 10 | sequencing, low leakage |
+| vcm_divider | reconnect delay | res_xhigh_po_0p35, cap_mim_m3_1 | l = 271; 15.7 x 15.7 | 2 | 2 Mohm onto 0.5 pF |
+| vcm_divider | delay and window gates | nfet_01v8, pfet_01v8_hvt | 0.42 to 1.68 / 0.5 to 2 | 14 | no static current; long L where the input ramps |
 | power_down | pd inverters | nfet_01v8, pfet_01v8_hvt | 0.42 to 1.68 / 0.5 | 4 | low leakage |
 | power_down | divider header | pfet_01v8_hvt | 2/0.5 | 1 | 0.9 mV drop at 180 nA |
 | power_down | divider footer | nfet_01v8 | 1/0.5 | 1 | 0.4 mV drop at 180 nA |
@@ -78,8 +97,9 @@ through 1 kohm with 1 ns edges. PD falls at 5 us and vcm_fast is high from 5 to 
 VCM carries 2 pF of pin and wiring load and an ideal probe. The comparator is
 represented by a 40 uA, 10 ns current pulse (0.4 pC) on every falling clock edge after
 wake-up, and by 10 Mohm to ground, which keeps cmp_supply near ground in power-down so
-that the header leaks across the full supply. The run lasts 45 us with a 50 ns maximum
-step, and the settled VCM is its last point. The bench also runs an operating point and
+that the header leaks across the full supply. The run lasts 110 us with a 50 ns maximum
+step, and the settled VCM is its last point, 105 us after PD falls and more than ten
+time constants of the strings. The bench also runs an operating point and
 a .noise analysis with the blocks on.
 
 | Figure | Meaning |
@@ -87,7 +107,9 @@ a .noise analysis with the blocks on.
 | vcm_settle_us | time after PD falls until VCM stays within 1 mV of its settled value |
 | vcm_error_mv | settled VCM minus AVDD/2 |
 | vcm_precharge_error_mv | VCM at the end of vcm_fast minus the settled VCM |
-| vcm_release_step_mv | VCM step over the 200 ns after vcm_fast falls |
+| vcm_release_step_mv | VCM step over the 200 ns after vcm_fast falls, the isolation switch's opening |
+| vcm_reconnect_us | time from the end of vcm_fast until the isolation switch closes |
+| vcm_after_precharge_mv | largest difference between VCM and its settled value after vcm_fast falls |
 | vcm_drift_uv | VCM change over the last 10 us, a check that the run is long enough |
 | divider_na | AVDD current of the divider when on, averaged over the last 4 us |
 | pd_leak_na | AVDD current of both blocks in power-down, averaged from 1 to 4.9 us |
@@ -103,32 +125,51 @@ Schematic, `signoff sim signoff/neve_sar.toml divider --corner CORNER`.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| vcm_settle_us | 1.04 | 1.34 | 0.84 |
-| vcm_error_mv | -0.06 | -0.17 | 0.005 |
-| vcm_precharge_error_mv | 0.24 | 0.06 | 0.42 |
-| vcm_release_step_mv | -0.46 | -0.39 | -0.50 |
-| vcm_drift_uv | 4.5 | 11.0 | 0.8 |
+| vcm_settle_us | 1.14 | 1.49 | 0.94 |
+| vcm_error_mv | -0.08 | -0.18 | -0.14 |
+| vcm_precharge_error_mv | -0.01 | -0.25 | 0.16 |
+| vcm_release_step_mv | -0.09 | -0.14 | -0.004 |
+| vcm_reconnect_us | 1.09 | 1.55 | 0.79 |
+| vcm_after_precharge_mv | 0.23 | 0.41 | 0.56 |
+| vcm_drift_uv | -0.003 | 0.04 | 0.006 |
 | divider_na | 179.9 | 140.8 | 232.9 |
-| pd_leak_na | 0.025 | 0.020 | 0.048 |
+| pd_leak_na | 0.049 | 0.039 | 0.18 |
 | pd_leak_comparator_na | 0.008 | 0.007 | 0.012 |
 | cmp_droop_mv | 4.49 | 4.72 | 4.34 |
-| divider_max_node_v | 1.87 | 1.65 | 2.08 |
-| vcm_op_v | 0.89994 | 0.80984 | 0.99000 |
-| vcm_noise_nv_rthz | 5.7 | 6.1 | 5.9 |
+| divider_max_node_v | 1.86 | 1.65 | 2.05 |
+| vcm_op_v | 0.89992 | 0.80982 | 0.98986 |
+| vcm_noise_nv_rthz | 10.2 | 13.4 | 15.6 |
 
 The specification's limit on VCM settling is 10 us at every corner, and the budget for
 power-down current at ff_hot is 10 nA for the divider and clamp and 15 nA for the
-comparator header. divider_max_node_v exceeds AVDD at ff_hot because the rail PMOS drain
-overshoots by 0.1 V when its gate rises; no operating point was false.
+comparator header. divider_max_node_v exceeds AVDD at ff_hot because the rail PMOS drains
+(top2, top4, top6) overshoot by 0.07 V for about 2 ns when their gates rise. No 1.8 V
+device sees more than the supply across a terminal pair there, and no operating point was
+false. vcm_noise_nv_rthz now includes the isolation switch, which sits in series with the
+strings.
 
-Twenty mismatch draws at tt (`--samples 20`) gave vcm_settle_us from 0.99 to 9.59,
-vcm_error_mv with a sigma of 1.03 and vcm_precharge_error_mv with a sigma of 1.15. The
-start error comes from resistor mismatch between the precharge pair and the main
-strings, and the worst draw is close to the limit.
+The row vcm_settle_mismatch runs the bench over 20 fixed-seed mismatch draws at every
+corner (`signoff sim signoff/neve_sar.toml divider --samples 20`):
 
-Crossing runs with `--at` gave vcm_settle_us of 0.84 (ff_hot at 1.62 V), 1.30 (ss_cold
-at 70 C), 1.30 (ss_cold at 1.98 V), 0.84 (ff_hot at 0 C) and 1.04 (tt at 70 C), with
-pd_leak_na at most 0.036 and cmp_droop_mv at most 4.77.
+| Figure over 20 draws | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| vcm_settle_us | 1.14 to 1.14 | 1.44 to 1.54 | 0.89 to 0.94 |
+| vcm_precharge_error_mv | -0.06 to 0.04 | -0.36 to -0.09 | 0.12 to 0.18 |
+| vcm_after_precharge_mv | 0.21 to 0.28 | 0.22 to 0.52 | 0.52 to 0.59 |
+| vcm_error_mv, sigma | 1.23 | 1.11 | 1.36 |
+
+VCM stays within 0.6 mV of its settled value once the precharge ends, so the settling
+time is set by the precharge alone and not by the 2.5 Mohm source. To leave margin for the
+resistor tempco that ngspice drops, a copy of the cell with every res_xhigh_po 7% longer
+(silicon at 0 C) gave 1.54 to 1.59 us at ss_cold over the same draws, with at most
+0.54 mV after the precharge.
+
+Crossing runs with `--at`, each over the 20 draws, gave vcm_settle_us of at most 0.94
+(ff_hot at 1.62 V), 1.49 (ss_cold at 70 C), 1.39 (ss_cold at 1.98 V), 0.94 (ff_hot at
+0 C) and 1.14 (tt at 70 C), with vcm_after_precharge_mv at most 0.46, pd_leak_na at most
+0.15 and cmp_droop_mv at most 4.77. Passives against transistors, in a configuration kept
+outside signoff/, gave 1.34 us (ff at 1.98 V, 70 C, resistors and capacitors high) and
+1.04 us (ss at 1.62 V, 0 C, low), with at most 0.51 mV after the precharge.
 
 ## Known limits
 
@@ -142,6 +183,10 @@ pd_leak_na at most 0.036 and cmp_droop_mv at most 4.77.
   about 110 pC from AVDD with a peak of 1.06 mA, and cmp_supply is within 10 mV of AVDD
   200 ns after PD falls.
 - The settling figure assumes 2 pF on the VCM pin. A larger external load slows the
-  part after the precharge.
-- Mismatch was drawn at tt only. The divider bench has no comparator, so the
-  comparator's own leakage and its real current peaks are stand-ins.
+  precharge, which drives the pin from 51 kohm for 2 us.
+- The settled VCM itself differs from AVDD/2 by the strings' mismatch, with a sigma of
+  about 1.2 mV over the draws. The precharge follows it, so this does not slow the start.
+- The precharge draws 8.8 uA from AVDD at tt (6.9 to 11.4 uA over the corners) for the
+  2 us that vcm_fast is high.
+- The divider bench has no comparator, so the comparator's own leakage and its real
+  current peaks are stand-ins.

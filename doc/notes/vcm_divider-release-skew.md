@@ -14,3 +14,7 @@ vcm_fast directly and its PMOS one inverter later, while the rail switches open 
 three inverter delays after vcm_fast falls. The gate carries almost no current when it
 opens, so the rail switches' skew no longer reaches vcm. The step is now -0.39 to
 -0.50 mV at the three corners.
+
+The separate precharge pair and this pass gate were later replaced by the main strings in
+parallel and an isolation switch (see the note on the VCM step when the strings go back
+to series).
