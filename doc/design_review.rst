@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and a second set of cases came later from a
-reading of the plan and the specification. Each case below was worked through the plan, the
+The plan was reviewed before any design work, a second set of cases came later from a
+reading of the plan and the specification, and a third from a review of the first whole
+circuit (its numbers, 11 to 15, are the review's own). Each case below was worked through the plan, the
 plan or the design was changed where it held, and the last column names what shows it now.
 Runs named "schematic" are ``signoff sim`` runs of the transistor netlists; nothing is drawn
 yet.
@@ -89,7 +90,20 @@ yet.
      - One VALID at the end of every conversion.
      - ``tb_search.sv`` waits for a VALID for every conversion and checks its code, repeated
        inputs included.
-   * - 11
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
      - serious
      - The switches stayed on while START was low, so the boost capacitors drained and the
        first code after a long idle was wrong by hundreds of LSB.
@@ -97,27 +111,29 @@ yet.
        switches in cycle 0; the boost capacitor recharges whenever the switch is off.
      - The boot bench starts once with the boost capacitor empty (``cold_start_error_mv``);
        every whole-circuit bench idles with sample low for 10 us before its first frame.
-   * - 12
+   * - S2
      - serious
      - With START high through power-down, the first VALID after PD falls came from a sample
        taken at 2 us, before VCM had settled.
      - No frame starts until 20 cycles after PD falls (and after reset).
      - The wake bench holds START high, converts +7/8 of full scale and judges the first
        VALID code.
-   * - 13
+   * - S3
      - serious
      - AVDD at 1.98 V with DVDD at 1.62 V leaves the PMOS of every interface buffer fed by a
        high line partly on in power-down, about 100 nA in all.
      - DVDD must be tied to AVDD (port table). The interface buffers run on AVDD.
      - The benches tie DVDD to AVDD; a split supply is outside the port rules, so no bench
        runs one.
-   * - 14
+   * - S4
      - serious
      - With VCM clamped to VSS in power-down, an input centred on VCM at +7/8 of full scale
        goes to -0.53 V and forward-biases the sampling switch.
      - INP and INN must stay between VSS and AVDD in every state (port table); bench sources
        clip there.
      - The pd bench clips its source and prints ``input_na``.
+
+REVIEW_OF_FIRST_CIRCUIT
 
 Open items found while building
 -------------------------------
