@@ -1,4 +1,4 @@
-boot_switch: on-resistance, settling, hold leakage, energy, cold start, pedestal
+boot_switch: on-resistance, settling, hold leakage, energy, cold start, pedestal, stress
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * One copy of the switch for each case, all in one transient
@@ -37,8 +37,8 @@ vin_energy source_energy 0 0.9
 
 * The load is one kit MIM of 17.6 pF at nominal (15.6 to 19.7 pF over the cap corners,
 * a little under the array's 15.0 to 20.6 pF) plus wiring and comparator input.
-.subckt case source in out sample_logic supply logic vss
-rsource source in {rsource}
+.subckt case source in out sample_logic supply logic vss rs={rsource}
+rsource source in {rs}
 xbuffer sample_logic vss vss logic logic sample sky130_fd_sc_hd__buf_2
 xswitch in out sample supply vss boot_switch
 xload out vss sky130_fd_pr__cap_mim_m3_1 w=93.7 l=93.7  $ top plate
@@ -58,6 +58,30 @@ xron4 source_ron4 in_ron4 out_ron4 sample_logic avdd logic 0 case
 xron5 source_ron5 in_ron5 out_ron5 sample_logic avdd logic 0 case
 xcold source_cold in_cold out_cold sample_logic avdd logic 0 case
 xenergy source_energy in_energy out_energy sample_logic avdd_energy logic 0 case
+
+* stress: full-scale steps (VCM +/- 0.6 V) while tracking, and the first track after a jump
+* in hold, with the top plate still at the old level when the switch closes. The ideal
+* sources drive the pins of the 0 ohm cases directly, the lowest source impedance allowed.
+* Track from 0.5 to 2.5 us and from 4 to 5 us; steps at 1 and 1.7 us, the jump at 3 us.
+.param low = {vdd/2 - 0.6}
+.param high = {vdd/2 + 0.6}
+vsample_stress sample_stress_source 0 pwl(0 0 0.5u 0 0.501u {vdd} 2.5u {vdd} 2.501u 0 4u 0 4.001u {vdd} 5u {vdd} 5.001u 0)
+rsample_stress sample_stress_source sample_stress_logic 100
+vstepup0 in_stepup0 0 pwl(0 {low} 1u {low} 1.001u {high} 1.7u {high} 1.701u {low} 3u {low} 3.001u {high})
+vstepdown0 in_stepdown0 0 pwl(0 {high} 1u {high} 1.001u {low} 1.7u {low} 1.701u {high} 3u {high} 3.001u {low})
+
+.subckt stiff in out sample_logic supply logic vss
+xbuffer sample_logic vss vss logic logic sample sky130_fd_sc_hd__buf_2
+xswitch in out sample supply vss boot_switch
+xload out vss sky130_fd_pr__cap_mim_m3_1 w=93.7 l=93.7  $ top plate
+cwire out vss 25f
+ccomparator out vss 6f
+.ends stiff
+
+xstepup0 in_stepup0 out_stepup0 sample_stress_logic avdd logic 0 stiff
+xstepdown0 in_stepdown0 out_stepdown0 sample_stress_logic avdd logic 0 stiff
+xstepup100 in_stepup0 in_stepup100 out_stepup100 sample_stress_logic avdd logic 0 case rs=100
+xstepdown100 in_stepdown0 in_stepdown100 out_stepdown100 sample_stress_logic avdd logic 0 case rs=100
 
 * pedestal: one buf_1 from the logic's 0.5 ns edge drives both switches, as in the macro
 vsample_edge sample_edge_source 0 pwl(0 0 0.5u 0 0.5005u {vdd} 2.5u {vdd} 2.5005u 0)
@@ -174,64 +198,58 @@ end
 let pedestal_spread_mv = pedestal_high - pedestal_low
 echo pedestal_spread_mv = $&pedestal_spread_mv
 
-* terminal pairs of every device over the settle, top-of-range and cold cases, after the
-* cold case's initial conditions have settled
-let stress_v = 0
-let settled = time ge 0.1u
-foreach case settle ron5 cold hold1 hold2
-  let pairs = vector(43)
-  let pairs[0] = vecmax(abs(v(x{$case}.xswitch.gate)-v(in_{$case})) * settled)
-  let pairs[1] = vecmax(abs(v(x{$case}.xswitch.gate)-v(out_{$case})) * settled)
-  let pairs[2] = vecmax(abs(v(in_{$case})-v(out_{$case})) * settled)
-  let pairs[3] = vecmax(abs(v(x{$case}.xswitch.boost_top)-v(x{$case}.xswitch.boost_bottom)) * settled)
-  let pairs[4] = vecmax(abs(v(avdd)-v(x{$case}.xswitch.gate)) * settled)
-  let pairs[5] = vecmax(abs(v(x{$case}.xswitch.gate)-v(x{$case}.xswitch.boost_top)) * settled)
-  let pairs[6] = vecmax(abs(v(avdd)-v(x{$case}.xswitch.boost_top)) * settled)
-  let pairs[7] = vecmax(abs(v(x{$case}.xswitch.boost_bottom)-v(x{$case}.xswitch.hold_late)) * settled)
-  let pairs[8] = vecmax(abs(v(x{$case}.xswitch.boost_bottom)) * settled)
-  let pairs[9] = vecmax(abs(v(x{$case}.xswitch.hold_late)) * settled)
-  let pairs[10] = vecmax(abs(v(in_{$case})-v(x{$case}.sample)) * settled)
-  let pairs[11] = vecmax(abs(v(x{$case}.sample)-v(x{$case}.xswitch.feed)) * settled)
-  let pairs[12] = vecmax(abs(v(in_{$case})-v(x{$case}.xswitch.feed)) * settled)
-  let pairs[13] = vecmax(abs(v(in_{$case})-v(x{$case}.xswitch.sample_bar)) * settled)
-  let pairs[14] = vecmax(abs(v(x{$case}.xswitch.sample_bar)-v(x{$case}.xswitch.feed)) * settled)
-  let pairs[15] = vecmax(abs(v(x{$case}.xswitch.feed)-v(x{$case}.xswitch.gate)) * settled)
-  let pairs[16] = vecmax(abs(v(x{$case}.xswitch.gate)-v(x{$case}.xswitch.boost_bottom)) * settled)
-  let pairs[17] = vecmax(abs(v(x{$case}.xswitch.feed)-v(x{$case}.xswitch.boost_bottom)) * settled)
-  let pairs[18] = vecmax(abs(v(x{$case}.xswitch.feed)-v(x{$case}.xswitch.hold_late)) * settled)
-  let pairs[19] = vecmax(abs(v(x{$case}.xswitch.boost_top)-v(x{$case}.xswitch.pgate)) * settled)
-  let pairs[20] = vecmax(abs(v(x{$case}.xswitch.pgate)-v(x{$case}.xswitch.gate)) * settled)
-  let pairs[21] = vecmax(abs(v(avdd)-v(x{$case}.xswitch.hold_late_bar)) * settled)
-  let pairs[22] = vecmax(abs(v(x{$case}.xswitch.hold_late_bar)-v(x{$case}.xswitch.pgate)) * settled)
-  let pairs[23] = vecmax(abs(v(avdd)-v(x{$case}.xswitch.pgate)) * settled)
-  let pairs[24] = vecmax(abs(v(x{$case}.xswitch.pgate)-v(x{$case}.sample)) * settled)
-  let pairs[25] = vecmax(abs(v(x{$case}.sample)-v(x{$case}.xswitch.boost_bottom)) * settled)
-  let pairs[26] = vecmax(abs(v(x{$case}.xswitch.pgate)-v(x{$case}.xswitch.boost_bottom)) * settled)
-  let pairs[27] = vecmax(abs(v(x{$case}.xswitch.sample_bar)) * settled)
-  let pairs[28] = vecmax(abs(v(avdd)-v(x{$case}.xswitch.sample_bar)) * settled)
-  let pairs[29] = vecmax(abs(v(x{$case}.sample)-v(x{$case}.xswitch.sample_bar)) * settled)
-  let pairs[30] = vecmax(abs(v(x{$case}.sample)) * settled)
-  let pairs[31] = vecmax(abs(v(avdd)-v(x{$case}.sample)) * settled)
-  let pairs[32] = vecmax(abs(v(x{$case}.xswitch.sample_late)) * settled)
-  let pairs[33] = vecmax(abs(v(avdd)-v(x{$case}.xswitch.sample_late)) * settled)
-  let pairs[34] = vecmax(abs(v(x{$case}.xswitch.sample_bar)-v(x{$case}.xswitch.sample_late)) * settled)
-  let pairs[35] = vecmax(abs(v(x{$case}.xswitch.late_mid)-v(x{$case}.xswitch.hold_late)) * settled)
-  let pairs[36] = vecmax(abs(v(avdd)-v(x{$case}.xswitch.late_mid)) * settled)
-  let pairs[37] = vecmax(abs(v(x{$case}.sample)-v(x{$case}.xswitch.late_mid)) * settled)
-  let pairs[38] = vecmax(abs(v(x{$case}.xswitch.sample_late)-v(x{$case}.xswitch.late_mid)) * settled)
-  let pairs[39] = vecmax(abs(v(x{$case}.xswitch.sample_late)-v(x{$case}.xswitch.hold_late)) * settled)
-  let pairs[40] = vecmax(abs(v(x{$case}.xswitch.hold_late_bar)) * settled)
-  let pairs[41] = vecmax(abs(v(x{$case}.xswitch.hold_late)-v(x{$case}.xswitch.hold_late_bar)) * settled)
-  let pairs[42] = vecmax(abs(v(avdd)-v(x{$case}.xswitch.hold_late)) * settled)
-  let worst = vecmax(pairs)
-  echo stress_{$case} = $&worst
-  if worst > stress_v
-    let stress_v = worst
+* terminal voltages of every switch, named CASE__NET, for benches/switch_stress.py, which
+* takes every terminal pair of every device of the cell; a net left out here fails it
+set inner = ( switch_in gate boost_top boost_bottom hold_late feed sample_bar pgate hold_late_bar sample_late late_mid )
+set cases = ( settle hold1 hold2 hold3 hold4 ron1 ron2 ron3 ron4 ron5 cold stepup0 stepdown0 stepup100 stepdown100 )
+foreach case $cases
+  let {$case}__in = v(in_{$case})
+  let {$case}__out = v(out_{$case})
+  let {$case}__sample = v(x{$case}.sample)
+  let {$case}__avdd = v(avdd)
+  foreach net $inner
+    let {$case}__{$net} = v(x{$case}.xswitch.{$net})
   end
 end
-let stress_over_supply_mv = (stress_v - supply) * 1e3
-echo stress_v = $&stress_v
-echo stress_over_supply_mv = $&stress_over_supply_mv
+let energy__in = v(in_energy)
+let energy__out = v(out_energy)
+let energy__sample = v(xenergy.sample)
+let energy__avdd = v(avdd_energy)
+foreach net $inner
+  let energy__{$net} = v(xenergy.xswitch.{$net})
+end
+let pedestal1__in = v(xpedestal_outer.in_p)
+let pedestal1__out = v(out_pedestal1)
+let pedestal3__in = v(xpedestal_outer.in_n)
+let pedestal3__out = v(out_pedestal3)
+foreach case pedestal1 pedestal3
+  let {$case}__sample = v(xpedestal_outer.sample)
+  let {$case}__avdd = v(avdd)
+end
+foreach net $inner
+  let pedestal1__{$net} = v(xpedestal_outer.xswitch_p.{$net})
+  let pedestal3__{$net} = v(xpedestal_outer.xswitch_n.{$net})
+end
+let pedestal2__in = v(xpedestal_middle.in_p)
+let pedestal2__out = v(out_pedestal2)
+let pedestal4__in = v(xpedestal_middle.in_n)
+let pedestal4__out = v(out_pedestal_spare)
+foreach case pedestal2 pedestal4
+  let {$case}__sample = v(xpedestal_middle.sample)
+  let {$case}__avdd = v(avdd)
+end
+foreach net $inner
+  let pedestal2__{$net} = v(xpedestal_middle.xswitch_p.{$net})
+  let pedestal4__{$net} = v(xpedestal_middle.xswitch_n.{$net})
+end
+set stress_vectors = ( )
+foreach case $cases energy pedestal1 pedestal2 pedestal3 pedestal4
+  let {$case}__vss = 0 * time
+  foreach net in out sample avdd vss $inner
+    set stress_vectors = ( $stress_vectors {$case}__{$net} )
+  end
+end
+write boot_stress.raw $stress_vectors
 rusage all
 .endc
 .end

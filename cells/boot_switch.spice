@@ -2,20 +2,24 @@
 .subckt boot_switch in out sample avdd vss
 
 * sampling switch
-xswitch in gate out vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ Ron 234 ohm at ss_cold against 1 kohm, small gate charge
+* The gate is boosted from the input side. While the top plate lags a fast input step, the
+* series resistor takes most of the step, so the channel sees at most about 15% of it and the
+* gate stays within the boost voltage of the top plate at any source impedance.
+xseries in switch_in vss sky130_fd_pr__res_high_po w=1.41 l=1  $ 450 ohm at ff_hot, 6x the channel
+xswitch switch_in gate out vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 75 ohm at ss_cold, cell Ron 650 ohm against 1 kohm
 
 * boost capacitor
-xboost boost_top boost_bottom sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 300 fF, ~25x the gate node, gate at vin + 0.96 AVDD
+xboost boost_top boost_bottom sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 300 fF, ~9x the gate node, gate at vin + 0.9 AVDD
 
 * hold: recharge the boost capacitor
 xcharge_top avdd gate boost_top boost_top sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 500 ns hold is ample, hvt for track droop
-xcharge_bottom boost_bottom hold_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, slow enough for the gate to follow
+xcharge_bottom boost_bottom hold_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the gate near ground when the input falls in hold
 
 * track: boost_bottom follows the input
 * The transmission gate on sample and sample_bar cuts the pin off at the hold edge before
 * anything moves boost_bottom. xinput on the boosted gate keeps the turn-on self-timed.
-xfeed_n in sample feed vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ low inputs
-xfeed_p in sample_bar feed avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ high inputs, standard Vt for mid-rail at ss_cold
+xfeed_n switch_in sample feed vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ low inputs
+xfeed_p switch_in sample_bar feed avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ high inputs, standard Vt for mid-rail at ss_cold
 xinput feed gate boost_bottom vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ settles boost_bottom in a few ns, slow enough for the gate to follow
 xfeed_clear feed hold_late boost_bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, feed would float below ground in hold
 
@@ -27,7 +31,7 @@ xpgate_follow pgate gate boost_bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=
 
 * gate release into the grounded boost_bottom
 * Vds stays within the boost voltage, because boost_bottom is grounded before pgate rises.
-xrelease gate pgate boost_bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ 20 fF gate node in about 1 ns
+xrelease gate pgate boost_bottom vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 35 fF gate node in about 1 ns, holds it against input edges in hold
 
 * hold-edge order: input cut, boost_bottom grounded, pgate up and gate released
 * pfet_01v8_hvt at w=0.42 l=0.5 is avoided: that bin fails the model check at ss and
