@@ -3,10 +3,11 @@
 
 * sampling switch
 * The gate is boosted from the input side. While the top plate lags a fast input step, the
-* series resistor takes most of the step, so the channel sees at most about 15% of it and the
-* gate stays within the boost voltage of the top plate at any source impedance.
-xseries in switch_in vss sky130_fd_pr__res_high_po w=1.41 l=1  $ 450 ohm at ff_hot, 6x the channel
-xswitch switch_in gate out vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 75 ohm at ss_cold, cell Ron 650 ohm against 1 kohm
+* series resistor takes most of the step, so the channel sees about an eighth of it and the
+* gate stays within 1.98 V of the top plate at any source impedance.
+xseries in switch_in vss sky130_fd_pr__res_high_po w=1.41 l=1  $ 450 ohm at ff_hot, 7x the channel
+* Two fingers with the top plate on the shared middle diffusion, for a smaller top-plate junction
+xswitch switch_in gate out vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2 ad=4.35 as=2.18 pd=31.16 ps=15.58  $ 80 ohm at ss_cold, cell Ron 650 ohm against 1 kohm
 
 * boost capacitor
 xboost boost_top boost_bottom sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 300 fF, ~9x the gate node, gate at vin + 0.9 AVDD

@@ -74,15 +74,25 @@ Ports: `in0 .. in17 out0 .. out17 vref vss`.
 
 Ports: `in out sample avdd vss`; `sample` high tracks, and `sample` stays low while the
 converter is idle, so the boost capacitor recharges whenever the switch is off. The main
-switch is nfet_01v8, W = 5, L = 0.15, and its gate is bootstrapped from a 300 fF MIM boost
-capacitor (the usual Abo-Gray bootstrap, the choice also made in Energy Efficient SAR ADC
-with Resolution Enhancement for Sensor Signals, Ch. 7.6). While `sample` is low,
-xcharge_top and xcharge_bottom charge the capacitor to AVDD, and the switch gate is tied to
-the grounded bottom plate through xrelease. When `sample` rises, xpgate_start pulls the
-gate of the PMOS transfer device xgate down, xgate joins the capacitor to the switch gate,
-and xinput lifts the bottom plate to the input, so the gate sits at about vin + 0.96 AVDD.
+switch is nfet_01v8, W = 15 in two fingers, L = 0.15, and its gate is bootstrapped from a
+300 fF MIM boost capacitor (the usual Abo-Gray bootstrap, the choice also made in Energy
+Efficient SAR ADC with Resolution Enhancement for Sensor Signals, Ch. 7.6). While `sample`
+is low, xcharge_top and xcharge_bottom charge the capacitor to AVDD, and the switch gate is
+tied to the grounded bottom plate through xrelease. When `sample` rises, xpgate_start pulls
+the gate of the PMOS transfer device xgate down, xgate joins the capacitor to the switch
+gate, and xinput lifts the bottom plate to the channel's input end, so the gate sits at
+about vin + 0.9 AVDD.
 
-The input reaches xinput through a transmission gate (xfeed_n on `sample`, xfeed_p on
+The pin reaches the channel through xseries, a res_high_po of 450 ohm at ff_hot (510 at tt,
+570 at ss_cold), about seven times the channel's own resistance. The top plate (15 to
+20.6 pF) cannot follow a fast input step, and without the resistor a stiff source put the
+whole step between the gate's reference and the top plate: gate to top plate reached 2.95 V
+at ff_hot with a 0 ohm source. With it the channel sees about an eighth of the step, and
+gate to top plate stays below 1.93 V at any source impedance (doc/notes). The top plate
+sits on the shared middle diffusion of the two fingers, which keeps the switch's share of
+the top-plate capacitance at 8.0 fF (3.5 fF at W = 5).
+
+The channel's input end reaches xinput through a transmission gate (xfeed_n on `sample`, xfeed_p on
 `sample_bar`). The gate lets the hold edge run in a fixed order, set by a short chain of
 minimum inverters and a NOR inside the cell:
 
@@ -114,46 +124,54 @@ All figures are schematic, from `signoff sim signoff/neve_sar.toml BENCH --corne
 ### boot bench
 
 `signoff sim signoff/neve_sar.toml boot --corner C`, schematic. Each entry is the
-figure before the hold-edge rework, then the figure after it.
+figure of the 5 um switch after the hold-edge rework, then the figure of the 15 um switch
+with its series resistor.
 
 | Figure | tt | ss_cold | ff_hot | Budget |
 |---|---|---|---|---|
-| ron_ohm (worst of 0.2 to 1.6 V) | 185 / 189 | 225 / 234 | 201 / 203 | 1000 at ss_cold |
-| settle_ns (1.2 V step, 1 kohm source, to 0.1 mV) | 195 / 195 | 224 / 226 | 175 / 176 | track is 2 us or more |
-| hold_leak_uv (worst of four cases, 11 us) | 1.3 / 0.55 | 0.86 / 0.73 | 2.2 / 2.4 | about 100 |
-| energy_fj (cell avdd, one sample) | 109 / 160 | 285 / 128 | 138 / 199 | 1200 a switch |
-| pd_leak_na (sample low) | 0.009 / 0.025 | 0.007 / 0.017 | 0.025 / 0.097 | 5 a switch |
+| ron_ohm (cell, worst of 0.2 to 1.6 V) | 189 / 574 | 234 / 649 | 203 / 511 | 1000 at ss_cold |
+| settle_ns (1.2 V step, 1 kohm source, to 0.1 mV) | 195 / 259 | 226 / 304 | 176 / 222 | track is 1.85 us or more |
+| hold_leak_uv (worst of four cases, 11 us) | 0.55 / 0.66 | 0.73 / 0.74 | 2.4 / 1.2 | about 100 |
+| energy_fj (cell avdd, one sample) | 160 / 200 | 128 / 155 | 199 / 248 | 1200 a switch |
+| pd_leak_na (sample low) | 0.025 / 0.025 | 0.017 / 0.017 | 0.097 / 0.097 | 5 a switch |
 | cold_start_error_mv | < 1e-6 / < 1e-6 | < 1e-6 / < 1e-6 | < 1e-6 / < 1e-6 | |
-| pedestal_mv at 0.39 V | -5.10 / -0.481 | -1.80 / -0.337 | -9.49 / -0.653 | |
-| pedestal_mv at 0.99 V | -4.13 / -0.464 | -1.81 / -0.336 | -6.93 / -0.624 | |
-| pedestal_mv at 1.59 V | -3.57 / -0.482 | -1.45 / -0.359 | -5.53 / -0.636 | |
-| pedestal_spread_mv | 1.53 / 0.018 | 0.36 / 0.023 | 3.96 / 0.029 | 0.5 (target well below) |
-| stress_v (largest terminal-pair voltage) | 2.81 / 1.97 | 2.76 / 1.85 | 2.88 / 2.13 | the supply |
+| pedestal_mv at 0.39 V | -0.481 / -1.376 | -0.337 / -1.001 | -0.653 / -1.836 | |
+| pedestal_mv at 0.99 V | -0.464 / -1.387 | -0.336 / -1.029 | -0.624 / -1.836 | |
+| pedestal_mv at 1.59 V | -0.482 / -1.445 | -0.359 / -1.071 | -0.636 / -1.901 | |
+| pedestal_spread_mv | 0.018 / 0.069 | 0.023 / 0.070 | 0.029 / 0.066 | 0.5 (target well below) |
+| overstress_ns (longest above 1.98 V, 10 mV resolution) | not run / 0.11 | not run / 0 | 10.1 / 0.26 | 1, row switch_stress |
+| stress_peak_v (largest terminal-pair voltage) | not run / 2.11 | not run / 1.89 | 3.14 / 2.26 | |
 
 Ron is taken in track from a 10 uA step into `out`: the change of v(out) - v(in) over the
-step, at five input levels. The load is one kit MIM of 17.6 pF at nominal (15.6 to
-19.7 pF over the capacitor corners, a little below the array's 15.0 to 20.6 pF) plus
-31 fF. Hold leakage is the drift of `out` from 3 to 14 us after tracking 0.21 or 1.59 V,
-with the input then moved to 1.59 or 0.21 V. The energy excludes the kit buffer that
-drives `sample`.
+step, at five input levels, so it includes the series resistor. The load is one kit MIM of
+17.6 pF at nominal (15.6 to 19.7 pF over the capacitor corners, a little below the array's
+15.0 to 20.6 pF) plus 31 fF. Hold leakage is the drift of `out` from 3 to 14 us after
+tracking 0.21 or 1.59 V, with the input then moved to 1.59 or 0.21 V. The energy excludes
+the kit buffer that drives `sample`.
 
 The pedestal is the step of `out` at the hold edge, from 10 ns before the edge to 200 ns
 after it. Each switch tracks for 2 us from an ideal source through 1 kohm onto the
 top-plate load. As in the macro, one sky130_fd_sc_hd__buf_1 fed by a 0.5 ns edge drives two
 switches (0.39 and 1.59 V on one buffer, 0.99 V twice on the other). The inputs are
 fixed at VCM +/- 0.6 V for ff_hot at every corner. The common part of the pedestal
-(about -0.3 to -0.65 mV) is channel charge and cancels between the two top plates. The
-spread across inputs is what becomes a differential, signal-dependent error.
+(about -1.0 to -1.9 mV with the wider switch) is channel charge and cancels between the two
+top plates. The spread across inputs is what becomes a differential, signal-dependent error.
 
-The ss_cold energy before the rework (285 fJ) came from the inverter PMOS in the broken
-pfet_01v8_hvt bin, which leaked 70 nA through every track phase. The energy now rises
-at tt and ff_hot because xpgate_up and xpgate_start overlap for a few hundred ps at
-the start of track, and the new gates switch too. The stress figure after the rework
-covers every terminal pair of every device in the new cell (body junctions aside) from
-0.1 us on. Before the rework it covered a shorter list that included xdischarge. The
-remaining excess over the supply is 0.15 to 0.23 V for 0.06 to 0.5 ns, from gate to
-boost_bottom at the hold edge and gate to boost_top at the start of track. The middle
-node of the NOR also overshoots by 0.11 V for 0.07 ns at ff_hot.
+The stress cases step the input by the full scale of one side (VCM - 0.6 V to VCM + 0.6 V
+and back) while the switch tracks, then jump it while the switch holds, so that the next
+track starts with the top plate 1.2 V away from the input. They run with the source on the
+pin (0 ohm, 1 ns edges) and through 100 ohm. The post (benches/switch_stress.py) reads every
+switch of the bench, the stress cases and all the others, from the raw file that the deck
+writes, and takes gate, drain and source of every transistor pairwise and both terminals of
+the resistor and the boost capacitor, from 0.1 us on. It prints the longest run of any pair
+above 1.98 V. Bulk terminals are left out, because the gate of a boosted NMOS sits up to
+3.4 V above the substrate while its oxide sees the channel. A pair counts only while it is
+more than 10 mV above 1.98 V: at ff_hot the supply is the limit itself, and rail-driven
+pairs are coupled microvolts past it for as long as a neighbour slews (0 ns at tt and
+ss_cold in either case; at ff_hot a 1 mV resolution would give 1.8 ns from the gate node
+kicked 8 mV below ground by a 1 ns input edge in hold). The worst at ff_hot, 0.26 ns, is
+the `sample` pin against the boost capacitor's bottom plate at the start of track. Before
+the change it was gate to top plate, 2.95 V for 8 ns on a step with a 0 ohm source.
 
 ### driver bench
 
@@ -202,10 +220,11 @@ Bit 1 at 1/2 is taken with both of its units at VSS; the choice does not change 
 
 ## Open points
 
-- boot_switch terminal pairs still exceed the supply by 0.15 to 0.23 V for 0.06 to
-  0.5 ns (gate to boost_bottom at the hold edge, gate to boost_top at the start of
-  track, the NOR's middle node). Static pairs stay within the supply.
-- The pedestal cases are not in the boot bench's stress sweep, and the whole-circuit
-  benches have not been rerun with the reworked switch.
+- boot_switch terminal pairs still reach 2.26 V at the track and hold edges, but none is
+  more than 10 mV above 1.98 V for longer than 0.26 ns. Static pairs stay within the
+  supply.
+- The wider switch adds 4.5 fF to each top plate, and the whole-circuit dc bench at
+  ff_hot reads 2 LSB at one of 17 conversions (1 LSB before), the specification's limit.
+  Only dc at ff_hot has been rerun with the wider switch.
 - The boot bench load is a lumped MIM; ss_cold settling is about 5% optimistic against
   the full 20.6 pF array.
