@@ -10,9 +10,11 @@ import numpy as np
 LIMIT_V = 1.98
 
 # At ff_hot the supply is the limit itself, so every rail-driven pair sits exactly at 1.98 V.
-# Coupling from a slewing neighbour pushes such pairs past it by microvolts for as long as the
-# neighbour moves, which no circuit avoids. A pair counts only above the limit plus this margin.
+# Coupling from a slewing neighbour, and floating nodes a millivolt over the rail, push such
+# pairs past it for as long as a neighbour moves, which no circuit avoids. A pair counts only
+# above the limit plus this resolution; the figure at STRICT_V is printed beside it.
 RESOLUTION_V = 0.010
+STRICT_V = 0.001
 
 # the bench's initial conditions settle before this time
 START_S = 0.1e-6
@@ -154,7 +156,9 @@ def main(arguments):
     raw = arguments[0] if arguments else os.path.join(folder, "boot_stress.raw")
     cells = arguments[1] if len(arguments) > 1 else os.path.join(folder, "cells.spice")
     try:
-        results = check(read_raw(raw), device_pairs(cells, "boot_switch"))
+        vectors, pairs = read_raw(raw), device_pairs(cells, "boot_switch")
+        results = check(vectors, pairs)
+        strict = worst(check(vectors, pairs, resolution=STRICT_V))
     except StressError as error:
         print(f"switch_stress: {error}", file=sys.stderr)
         return 1
@@ -166,6 +170,9 @@ def main(arguments):
           f"peak {peak['peak']:.3f} V at {peak['case']} {peak['device']} {peak['pair']}")
     print(f"overstress_ns = {longest['ns']:.4f}")
     print(f"stress_peak_v = {peak['peak']:.4f}")
+    print(f"strict: longest above {LIMIT_V:g} V + {STRICT_V * 1e3:g} mV: {strict['case']} {strict['device']} "
+          f"{strict['pair']}")
+    print(f"overstress_strict_ns = {strict['ns']:.4f}")
     return 0
 
 

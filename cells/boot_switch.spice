@@ -14,7 +14,7 @@ xboost boost_top boost_bottom sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 300 fF, ~9
 
 * hold: recharge the boost capacitor
 xcharge_top avdd gate boost_top boost_top sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 500 ns hold is ample, hvt for track droop
-xcharge_bottom boost_bottom hold_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the gate near ground when the input falls in hold
+xcharge_bottom boost_bottom hold_late vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ holds the gate within 2 mV of ground when the input falls in hold
 
 * track: boost_bottom follows the input
 * The transmission gate on sample and sample_bar cuts the pin off at the hold edge before
@@ -32,7 +32,7 @@ xpgate_follow pgate gate boost_bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=
 
 * gate release into the grounded boost_bottom
 * Vds stays within the boost voltage, because boost_bottom is grounded before pgate rises.
-xrelease gate pgate boost_bottom vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 35 fF gate node in about 1 ns, holds it against input edges in hold
+xrelease gate pgate boost_bottom vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 35 fF gate node in about 1 ns, holds it against input edges in hold
 
 * hold-edge order: input cut, boost_bottom grounded, pgate up and gate released
 * pfet_01v8_hvt at w=0.42 l=0.5 is avoided: that bin fails the model check at ss and

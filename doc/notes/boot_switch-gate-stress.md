@@ -35,7 +35,7 @@ At ff_hot the supply is 1.98 V, so every rail-driven pair of the cell sits exact
 limit. Coupling from a slewing neighbour keeps such pairs microvolts past it for as long
 as the neighbour moves, and the `sample` pin stays 0.3 mV above the rail for 150 ns after
 the kit buffer's edge. The bench therefore counts a pair while it exceeds 1.98 V by more
-than 10 mV. With 1 mV the count would be 1.8 ns, from the gate node kicked 8 mV below
-ground for the 1 ns of an input edge in hold (see boot_switch-hold-kick.md) and a 1 mV
-tail on the boost capacitor's top plate. Bulk terminals are not counted: the gate of a
+than 10 mV, and prints the count at 1 mV beside it (overstress_strict_ns, not judged).
+At 1 mV the count is 1.0 ns at ff_hot, the gate node held 2 mV below ground for the 1 ns
+of an input edge in hold (see boot_switch-hold-kick.md). Bulk terminals are not counted: the gate of a
 boosted NMOS sits up to 3.4 V above the substrate, but its oxide sees the channel.
