@@ -4,9 +4,9 @@ PYTHON ?= python3
 CONFIG := signoff/neve_sar.toml
 RTL := rtl/rlsb_encode.sv rtl/rlsb_decode.sv rtl/sar_logic.sv
 
-.PHONY: all cosim netlists rtl-tests search-exhaustive pytest test demo signoff blocks frame-time clean
+.PHONY: all cosim netlists layout layout-picture rtl-tests search-exhaustive pytest test demo signoff blocks frame-time clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 cosim: build/cosim/sar_cosim.so
 
@@ -19,6 +19,21 @@ netlists:
 	mkdir -p build
 	$(PYTHON) scripts/cdac_map.py --spice build/cdac_array.spice
 	cmp build/cdac_array.spice cells/cdac_array.spice
+
+# drawn array, from the same unit map as the netlist; GDS and .mag in build/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/cdac_array.gds
+
+build/layout/cdac_array.gds: scripts/cdac_layout.tcl scripts/cdac_map.py
+	mkdir -p build/layout
+	$(PYTHON) scripts/cdac_map.py --map build/layout/cdac_map.txt
+	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/cdac_layout.tcl < /dev/null > build/layout.log 2>&1 \
+	    || { tail -20 build/layout.log; exit 1; }
+
+# picture of the drawn array for the block document
+layout-picture: build/layout/cdac_array.gds
+	$(PYTHON_EXE) scripts/cdac_layout_picture.py build/layout/cdac_array.gds doc/blocks/cdac_layout.png
 
 build/rtl/tb_codec: rtl/rlsb_encode.sv rtl/rlsb_decode.sv tests/rtl/tb_codec.sv
 	mkdir -p build/rtl

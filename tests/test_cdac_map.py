@@ -70,3 +70,11 @@ def test_netlist(grid):
     assert Counter(words[2] for words in units) == Counter(name for line in grid for name in line if name != cdac_map.DUMMY)
     assert all(words[1:3] == ["vss", "vss"] for words in dummies)
     assert all("w=4 l=4" in " ".join(words) and "m=" not in " ".join(words) for words in units + dummies)
+
+
+def test_layout_map_is_the_grid(grid, tmp_path):
+    written = tmp_path / "cdac_map.txt"
+    cdac_map.main(["--map", str(written)])
+    lines = [line.split() for line in written.read_text().splitlines() if not line.startswith("#")]
+    assert lines == grid
+    assert sum(len(line) for line in lines) == 624
