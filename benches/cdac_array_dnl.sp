@@ -8,7 +8,7 @@ cdac_dnl: group weights and top-plate capacitance of the extracted cdac_array, b
 .param comparator_input = 6f
 .param route = 2.4f
 
-vcm cm 0 0.9
+vcm cm 0 {vdd/2}  $ top-plate common mode, as the divider sets it
 
 * up array on top_n
 vup_b9a up_b9a 0 dc {vref} ac 0
