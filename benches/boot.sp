@@ -36,13 +36,14 @@ vin_cold source_cold 0 1.6
 vin_energy source_energy 0 0.9
 
 * The load is one kit MIM of 17.6 pF at nominal (15.6 to 19.7 pF over the cap corners,
-* a little under the array's 15.0 to 20.6 pF) plus wiring and comparator input.
+* a little under the array's 15.0 to 20.6 pF), the array's extracted 9.7 fF to fixed
+* nodes with the 2.4 fF route, and the comparator input.
 .subckt case source in out sample_logic supply logic vss rs={rsource}
 rsource source in {rs}
 xbuffer sample_logic vss vss logic logic sample sky130_fd_sc_hd__buf_2
 xswitch in out sample supply vss boot_switch
 xload out vss sky130_fd_pr__cap_mim_m3_1 w=93.7 l=93.7  $ top plate
-cwire out vss 25f
+cwire out vss 12f
 ccomparator out vss 6f
 .ends case
 
@@ -74,7 +75,7 @@ vstepdown0 in_stepdown0 0 pwl(0 {high} 1u {high} 1.001u {low} 1.7u {low} 1.701u 
 xbuffer sample_logic vss vss logic logic sample sky130_fd_sc_hd__buf_2
 xswitch in out sample supply vss boot_switch
 xload out vss sky130_fd_pr__cap_mim_m3_1 w=93.7 l=93.7  $ top plate
-cwire out vss 25f
+cwire out vss 12f
 ccomparator out vss 6f
 .ends stiff
 
@@ -98,8 +99,8 @@ xswitch_p in_p out_p sample supply vss boot_switch
 xswitch_n in_n out_n sample supply vss boot_switch
 xload_p out_p vss sky130_fd_pr__cap_mim_m3_1 w=93.7 l=93.7  $ top plate
 xload_n out_n vss sky130_fd_pr__cap_mim_m3_1 w=93.7 l=93.7  $ top plate
-cwire_p out_p vss 25f
-cwire_n out_n vss 25f
+cwire_p out_p vss 12f
+cwire_n out_n vss 12f
 ccomparator_p out_p vss 6f
 ccomparator_n out_n vss 6f
 .ends pedestal

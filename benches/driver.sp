@@ -88,7 +88,7 @@ cup_b2a up_b2a 0 1.5f
 cup_b2b up_b2b 0 1.5f
 cup_b1 up_b1 0 1.5f
 cup_bx up_bx 0 1.5f
-cwire_up top_n 0 25f
+croute_up top_n 0 2.4f  $ route to the comparator and switches
 ccomparator_up top_n 0 6f
 rsource_up cm_source up_input 1k
 xsample_buffer_up sample_logic 0 0 logic logic up_sample sky130_fd_sc_hd__buf_2
@@ -169,7 +169,7 @@ cdown_b2a down_b2a 0 1.5f
 cdown_b2b down_b2b 0 1.5f
 cdown_b1 down_b1 0 1.5f
 cdown_bx down_bx 0 1.5f
-cwire_down top_p 0 25f
+croute_down top_p 0 2.4f
 ccomparator_down top_p 0 6f
 rsource_down cm_source down_input 1k
 xsample_buffer_down sample_logic 0 0 logic logic down_sample sky130_fd_sc_hd__buf_2

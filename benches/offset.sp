@@ -30,7 +30,8 @@ cload decision 0 5f
 .ic v(xdut.q)=0 v(xdut.q_b)={vdd}
 
 * sampling switch pair, both inputs at the common mode, one kit buffer on sample as in
-* the macro; each top plate is one kit MIM of 17.6 pF with wiring and comparator input
+* the macro; each top plate is one kit MIM of 17.6 pF with the array's 9.7 fF to fixed
+* nodes, the 2.4 fF route and the comparator input
 vlogic logic 0 {vdd}
 vsample sample_source 0 pwl(0 0 0.5u 0 0.5005u {vdd} 2.5u {vdd} 2.5005u 0)
 rsample sample_source sample_logic 100
@@ -41,8 +42,8 @@ xswitch_p pin_p top_p sample vsup 0 boot_switch
 xswitch_n pin_n top_n sample vsup 0 boot_switch
 xload_p top_p 0 sky130_fd_pr__cap_mim_m3_1 w=93.7 l=93.7
 xload_n top_n 0 sky130_fd_pr__cap_mim_m3_1 w=93.7 l=93.7
-cwire_p top_p 0 25f
-cwire_n top_n 0 25f
+cwire_p top_p 0 12f
+cwire_n top_n 0 12f
 ccomparator_p top_p 0 6f
 ccomparator_n top_n 0 6f
 

@@ -64,9 +64,10 @@ xdrvdown down0 down1 down2 down3 down4 down5 down6 down7 down8 down9 down10 down
 xup   top_n ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7 ub8 ub9 ub10 ub11 ub12 ub13 ub14 ub15 ub16 ub17 vss cdac_array
 xdown top_p db0 db1 db2 db3 db4 db5 db6 db7 db8 db9 db10 db11 db12 db13 db14 db15 db16 db17 vss cdac_array
 
-* estimated top-plate wiring until the array is drawn
-cwire_p top_p vss 25f
-cwire_n top_n vss 25f
+* top-plate route from the array's port to the comparator and both switches
+* estimate: 30 um of 0.3 um met4 a side; the array's own wiring is in its extracted netlist
+croute_p top_p vss 2.4f
+croute_n top_n vss 2.4f
 
 * sampling switches
 xswitchp inp top_p sample avdd vss boot_switch
