@@ -5,8 +5,8 @@ The plan was reviewed before any design work, a second set of cases came later f
 reading of the plan and the specification, and a third from a review of the first whole
 circuit (its numbers, 11 to 15, are the review's own). Each case below was worked through the plan, the
 plan or the design was changed where it held, and the last column names what shows it now.
-Runs named "schematic" are ``signoff sim`` runs of the transistor netlists; nothing is drawn
-yet.
+Runs named "schematic" are ``signoff sim`` runs of the transistor netlists; the CDAC array is
+simulated from its extracted layout wherever it appears.
 
 .. list-table::
    :header-rows: 1
@@ -133,7 +133,73 @@ Second reading of the plan
        clip there.
      - The pd bench clips its source and prints ``input_na``.
 
-REVIEW_OF_FIRST_CIRCUIT
+Review of the first whole circuit
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 11
+     - serious
+     - VCM start-up under resistor mismatch: the precharge level came from its own 100 kohm
+       pair, and 20 draws at ss_cold settled in up to 10.44 us, 2.18 mV off when vcm_fast
+       fell; the 45 us divider bench had not reached its settled value.
+     - The precharge puts the main strings' own segments in parallel (seven a side), so both
+       levels come from the same resistors; an isolation switch keeps the strings' return to
+       series off VCM and closes after a 1 us RC delay. The bench runs to 110 us.
+     - Row vcm_settle_mismatch of signoff/neve_sar.toml (divider bench, 20 fixed-seed draws
+       at every corner): at most 1.54 us at ss_cold; ``vcm_drift_uv`` below 0.1 uV over the
+       last 10 us. A copy with every res_xhigh_po 7% longer, for the tempco that ngspice
+       drops, gave at most 1.59 us.
+   * - 12
+     - serious
+     - The comparator's SR latch and output inverter sat on the switched cmp_supply, so in
+       power-down ``decision`` followed the rail's decay through mid-rail into the always-on
+       logic, and one kit gate reading it drew microamps for seconds.
+     - The stage that drives ``decision`` is a NOR of q_b and PD on the always-on AVDD, so PD
+       holds ``decision`` low from the always-on side. No other net crosses from the switched
+       rail: clk, comp_en and PD enter the comparator from AVDD buffers. Every whole-circuit
+       bench reads ``decision`` through a kit buffer on AVDD.
+     - Row pd_decay_current (pd_decay bench: the rail set by .ic at eight levels from AVDD
+       to 0, latch holding 1 and 0): 38.4 nA worst at ff_hot; the first circuit gave 22.7 uA
+       in the same bench. Fault comparator_isolation_tied (isolation input tied off) fails
+       that row.
+   * - 13
+     - serious
+     - A 1.2 V input step while tracking at ff_hot put the switch gate 2.05 V above the top
+       plate for 9.6 ns with a 1 kohm source and 2.60 V with 100 ohm, and 2.95 V at the
+       first track after a full-scale jump with a 0 ohm source.
+     - A 450 ohm kit resistor between the pin and the channel takes most of a step, so the
+       cell holds at any source impedance and the port table sets none. The switch is 15 um
+       in two fingers, so the cell's Ron stays at 650 ohm at ss_cold, and the hold devices
+       are W = 4, so an input edge in hold moves the gate by 2 mV at most.
+     - Row switch_stress (boot bench, full-scale steps from 0 and 100 ohm, every terminal pair
+       of every device, 10 mV resolution): 0.29 ns at ff_hot. At 1 mV resolution the bench
+       prints 1.0 ns (``overstress_strict_ns``), the 2 mV dip of the gate in hold.
+   * - 14
+     - minor
+     - Previous code 1023 and an input just above mid-scale jump the DAC from S0 to the
+       recoded 1023 after the range decision, with a top-plate undershoot like the one at the
+       return to S0.
+     - No change: the case converts correctly at every corner. The undershoot comes before
+       the switches close, and the switch's hold leakage is covered at the worst terminal
+       voltages.
+     - Sequence bench frame 13 (1023, then +0.5 LSB), every code checked; it prints
+       ``hold_min_v``/``hold_max_v`` over all holds and ``from_full_min_v``/``from_full_max_v``
+       for frame 13.
+   * - 15
+     - note
+     - Charge per conversion grows with the distance of the operating code from mid-scale,
+       because every conversion moves the DAC from S0 to the recoded previous code and back.
+     - No change to the specification's rows, which sit at mid-scale.
+     - Step bench at mid-scale (step_charge_ratio). The charge against the operating code
+       in both modes waits for the model (listed in signoff/pending as model).
 
 Open items found while building
 -------------------------------
@@ -149,15 +215,16 @@ Open items found while building
    * - minor
      - boot_switch: the first cut's discharge device saw vin + AVDD (about 2.8 V) for about
        0.2 ns at the hold edge.
-     - Fixed with the pedestal fix below (the discharge device is gone). Some terminal pairs
-       still exceed the supply by 0.15 to 0.23 V for under 0.5 ns.
-     - boot bench ``stress_v`` (2.13 V at ff_hot)
+     - Fixed with the pedestal fix below (the discharge device is gone). The gate-boost
+       pairs still reach 2.28 V for under 0.3 ns at ff_hot, inside case 13's bound.
+     - boot bench ``stress_peak_v`` and ``overstress_ns`` (row switch_stress)
    * - minor
      - Returning the DAC to S0 from codes 1023 and 0 moves many bottom plates at once; the
        plates of the groups that hold are dragged along and the top plate overshoots, to
        -145 mV at ss_cold for a few nanoseconds.
-     - Open; it comes before the switches close and no code error has been traced to it.
-     - sequence bench ``top_min_v``
+     - Open; it comes before the switches close and no code error has been traced to it
+       (case 14 above).
+     - sequence bench ``top_min_v`` and ``hold_min_v``
    * - serious
      - The sampling switch stepped each top plate down by 5 to 9 mV at the hold edge, more at
        low input levels, so the sampled difference was off by 1.6 LSB near full scale at
@@ -165,5 +232,5 @@ Open items found while building
      - Fixed: the boost capacitor's discharge current was drawn from the input pin while the
        switch was still closed. The cell now cuts the pin off first and then releases the
        gate into the grounded boost capacitor (doc/notes).
-     - boot bench ``pedestal_spread_mv`` (0.029 mV at ff_hot); sequence and dc benches at
+     - boot bench ``pedestal_spread_mv`` (0.089 mV at ff_hot with the 15 um switch); sequence and dc benches at
        ff_hot (1 LSB)
