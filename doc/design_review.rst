@@ -221,8 +221,8 @@ Open items found while building
    * - minor
      - Returning the DAC to S0 from codes 1023 and 0 moves many bottom plates at once; the
        plates of the groups that hold are dragged along and the top plate overshoots, to
-       -78 mV at ss_cold for a few nanoseconds on the extracted array (-145 mV with the first
-       circuit's 25 fF wiring estimate).
+       -78 mV at ss_cold for a few nanoseconds on the extracted array in the CI run of
+       signoff/neve_sar.toml (-145 mV with the first circuit's 25 fF wiring estimate).
      - Open; it comes before the switches close and no code error has been traced to it
        (case 14 above).
      - sequence bench ``top_min_v`` and ``hold_min_v``

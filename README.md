@@ -109,13 +109,14 @@ driving the array's pins from bench sources. The same CI run gave:
 | DRC (KLayout on one thread, and Magic) | no violation |
 | LVS (netgen) | match, 624 devices, 20 ports |
 | msb_dnl on the extracted array alone, 20 draws at tt (limit 0.8 LSB) | 0.046 to 0.101 LSB |
-| top-plate capacitance to fixed nodes, each side | array 9.7 fF; with the 2.4 fF route and the comparator input 18.1 fF |
+| top-plate capacitance to fixed nodes, each side | array 9.7 fF; 18.1 fF with the bench's 2.4 fF route and 6 fF for the comparator input |
 | layout fault (a strap landing on the wrong group) | caught by LVS |
 | area | 28,397 um^2 (201.8 um x 140.7 um) |
 
-The architecture budgets 20 fF of top-plate parasitic on each side. With the sampling
-switch's top-plate junction (about 8 fF at 15 um) the sum is about 24 fF, over that budget.
-The DC rows are met with it at every corner.
+The architecture budgets 20 fF of top-plate parasitic on each side. The extracted array's
+9.7 fF, the 2.4 fF route, the comparator's 3.6 fF input (doc/blocks/comparator.md) and the
+sampling switch's 8.0 fF top-plate junction (doc/notes/boot_switch-top-plate-junction.md)
+add up to about 24 fF, over that budget. The DC rows are met with it at every corner.
 
 Rows of the project's own configuration, from cases of the design review (doc/design_review.rst):
 
