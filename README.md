@@ -151,8 +151,8 @@ The same run printed these figures, which no row judges:
 
 The logic's own power on DVDD is not seen in ngspice, where the logic runs in d_cosim; its
 figure waits for the flow. One whole-circuit frame (16 us) took about 55 s of transient time
-at each corner in that run, with eight runs in parallel on eight cores (sequence bench: 822 s
-for 15 frames at tt, 839 s at ss_cold, 878 s at ff_hot). The whole of `.ci/run` took
+at each corner in that run, with eight runs in parallel on eight cores (sequence bench: 844 s
+for 15 frames at tt, 810 s at ss_cold, 830 s at ff_hot). The whole of `.ci/run` took
 25 minutes (1480 s), 27 s of it for the array's configuration.
 
 The crossings of the specification's ranges (slow and cold, fast and hot at 1.62 V, and the
