@@ -319,10 +319,20 @@ if {[catch {
     select top cell
     set size [box size]
     puts "cdac_layout: [expr {[lindex $size 0] / 200.0}] um x [expr {[lindex $size 1] / 200.0}] um"
+
+    # Met5 keep-out over the whole cell, top-plate route included: met5 over the array
+    # loads the top plate (doc/blocks/cdac_layout.md). Written to GDS as the met5 fill
+    # block and to LEF as a met5 obstruction.
+    set bounds [box values]
+    tech unlock obsm5
+    paint obsm5
+    select top cell
+    if {[box values] ne $bounds} { fail "the keep-out changed the cell bounds from $bounds to [box values]" }
     foreach cell [cellname list allcells] {
         if {$cell ne "(UNNAMED)"} { writeall force $cell }
     }
     gds write cdac_array.gds
+    lef write cdac_array.lef
 } message]} {
     fail $message
 }

@@ -44,6 +44,36 @@ neighbours.
 Dummies have both plates on vss: the top contact is tied down in met4 at the east end of
 each dummy, next to its bottom-plate contact.
 
+## Met5 keep-out
+
+Nothing may run on met5 over the array. The top plate is capm under met4 lines with nothing
+above them, so a met5 strap or shield laid over the cell at integration would couple straight
+to the top plate, a parasitic to a fixed node on one side of the DAC only. The script paints
+the kit's met5 obstruction (obsm5) over the whole cell, top-plate port included; the GDS
+carries it as the met5 fill block (117/4) and the LEF as an OBS rectangle on met5.
+`scripts/cdac_keepout.py` checks after every `make layout` that both cover the cell, and
+tests/test_cdac_layout.py builds a copy of the script with the keep-out left out (a planted
+patch) and checks that it is caught. The route from the top port to the comparator and the
+switches is not drawn yet; the keep-out has to extend over it in the macro's floorplan.
+
+`make met5-cost` (scripts/cdac_met5_cost.py) shows what the keep-out avoids: it flattens the
+array, extracts it twice in Magic (capacitance only, no threshold), once as drawn and once
+with a met5 plane over the whole cell, and compares the top plate's loads.
+
+| Figure (`make met5-cost`, nominal extraction) | As drawn | Met5 plane over the cell |
+|---|---|---|
+| top plate to the bottom-plate groups, units included | 18.49 pF | 18.49 pF |
+| top plate to fixed nodes (vss, substrate, plane) | 9.7 fF | 637.4 fF |
+| top plate to the plane alone | | 627.7 fF |
+| gain change of that side | | 3.39 % |
+| code error at 7/8 of full scale, that side alone | | 15.2 LSB |
+
+The plane couples to the met4 lines and, through the gaps between them, to the capm top
+plates themselves, so the load is about two and a half times the met4-area estimate of the
+design review (about 245 fF). It would be a gain error on one side of the split DAC,
+several times the specification's 2 LSB on the DC rows, and a mismatch draw of the array
+alone would not show it.
+
 ## Ports
 
 | Port | Layer | Place |
@@ -61,6 +91,7 @@ each dummy, next to its bottom-plate contact.
 | msb_dnl over 20 draws, extracted, bench sources on the pins | 0.046 to 0.101 LSB (limit 0.8) | same, tt samples |
 | top-plate capacitance to fixed nodes, array alone, each side | 9.7 fF | same, cdac_dnl bench at tt |
 | layout fault, one bx unit on the b2b strap | caught by LVS | same, faults check |
+| met5 keep-out over the cell, GDS and LEF | present | `make layout` (scripts/cdac_keepout.py), tests/test_cdac_layout.py |
 
 The 9.7 fF is the extracted array's part of the architecture's 20 fF budget for each top
 plate. The rest belongs to the comparator input (3.6 fF), the sampling switch's top-plate
