@@ -1,6 +1,13 @@
 * Whole-circuit harness: supplies, clock, reset, input around VCM, the macro
 * The bench supplies the nodes vdiff (differential input), start, pd and msb_first.
 
+* saved nodes: what the frame table and the posts read
+* All nodes would hold about 2000 vectors of 90,000 points a run, over a gigabyte each.
+.save v(avdd) v(vref) i(vavdd) i(vvref) v(vcm) v(pd) v(msb_first) v(valid)
++ v(inp_source) v(inn_source) v(inp) v(inn) v(xmacro.xanalog.sample)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
++ v(cycles0) v(cycles1) v(cycles2) v(cycles3) v(cycles4)
+
 * supplies, DVDD tied to AVDD
 vavdd avdd 0 {vdd}
 vvref vref 0 {vref}

@@ -24,6 +24,7 @@ vdiff vdiff 0 pwl(0 {0.5*lsb}
 vstart start 0 {vdd}
 vpd pd 0 0
 vmsb msb_first 0 0
+.save v(xmacro.xanalog.top_p) v(xmacro.xanalog.top_n)
 
 .control
 * largest step 20 ns: every edge is a breakpoint (doc/notes/whole-circuit-time-step.md)
