@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/neve_sar.toml
 RTL := rtl/clock_gate.sv rtl/rlsb_encode.sv rtl/rlsb_decode.sv rtl/sar_logic.sv
 
-.PHONY: all cosim netlists layout layout-picture rtl-tests search-exhaustive logic-bench reset-test logic-equivalence pytest test demo signoff blocks frame-time crossings clean
+.PHONY: all cosim netlists layout layout-picture met5-cost rtl-tests search-exhaustive logic-bench reset-test logic-equivalence python-deps pytest test demo signoff blocks frame-time crossings clean
 
 all: netlists cosim layout
 
@@ -25,15 +25,20 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/cdac_array.gds
 
-build/layout/cdac_array.gds: scripts/cdac_layout.tcl scripts/cdac_map.py
+build/layout/cdac_array.gds: scripts/cdac_layout.tcl scripts/cdac_map.py scripts/cdac_keepout.py | python-deps
 	mkdir -p build/layout
 	$(PYTHON) scripts/cdac_map.py --map build/layout/cdac_map.txt
 	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/cdac_layout.tcl < /dev/null > build/layout.log 2>&1 \
 	    || { tail -20 build/layout.log; exit 1; }
+	$(PYTHON) scripts/cdac_keepout.py --gds $@ --lef build/layout/cdac_array.lef || { rm -f $@; exit 1; }
+
+# top-plate load of a met5 plane over one array, the cost that the keep-out avoids; outside CI
+met5-cost: build/layout/cdac_array.gds
+	$(PYTHON) scripts/cdac_met5_cost.py --gds build/layout/cdac_array.gds --out build/layout/met5
 
 # picture of the drawn array for the block document
 layout-picture: build/layout/cdac_array.gds
-	$(PYTHON_EXE) scripts/cdac_layout_picture.py build/layout/cdac_array.gds doc/blocks/cdac_layout.png
+	$(PYTHON) scripts/cdac_layout_picture.py build/layout/cdac_array.gds doc/blocks/cdac_layout.png
 
 build/rtl/tb_codec: rtl/rlsb_encode.sv rtl/rlsb_decode.sv tests/rtl/tb_codec.sv
 	mkdir -p build/rtl
@@ -75,14 +80,22 @@ reset-test:
 logic-equivalence:
 	tests/logic/run_equivalence.sh build/logic
 
-pytest:
+# Python packages that the tests and the bench posts import, installed where missing
+PYTHON_PACKAGES := pytest numpy klayout
+
+python-deps:
+	@$(PYTHON) -c 'import pytest, numpy, klayout.db' 2>/dev/null || \
+	    $(PYTHON) -m pip install --quiet --disable-pip-version-check $(PYTHON_PACKAGES)
+	@$(PYTHON) -c 'import pytest, numpy, klayout.db'
+
+pytest: python-deps layout
 	$(PYTHON) -m pytest -q tests
 
 test: rtl-tests pytest
 
-# one RLSB-first conversion sequence on transistors at typical
-demo: all
-	signoff sim $(CONFIG) sequence --corner tt
+# one RLSB-first conversion sequence on transistors at typical, each code as it comes
+demo: all python-deps
+	scripts/demo.sh
 
 signoff: all
 	signoff run $(CONFIG)

@@ -159,9 +159,11 @@ def main(argv=None):
         header, frames = read_frames(os.path.join(args.dir, "frames.txt"))
         vref = header["vref"]
         errors = code_errors(frames, vref)
+        print(f"{'frame':>5}  {'input (mV)':>10}  {'code':>4}  {'ideal':>5}  {'error':>5}  {'bit-cycles':>10}")
         for frame, error in zip(frames, errors):
-            print(f"frame {frame['index']}: input {frame['vin'] * 1e3:.3f} mV, code {int(frame['code'])}, "
-                  f"ideal {ideal_code(frame['vin'], vref)}, error {error}")
+            cycles = f"{int(frame['cycles'])}" if "cycles" in frame else "-"
+            print(f"{frame['index']:>5}  {frame['vin'] * 1e3:>10.3f}  {int(frame['code']):>4}  "
+                  f"{ideal_code(frame['vin'], vref):>5}  {error:>5}  {cycles:>10}")
         if args.bench in ("dc", "sequence"):
             print(f"max_error_lsb = {worst(errors)}")
         elif args.bench == "step":

@@ -27,6 +27,15 @@ module sar_cosim (
         .cycles    (cycles)
     );
 
+    // one line in the simulator's log a conversion, as it comes
+    int unsigned conversions = 0;
+    always @(posedge pins_in[5]) begin
+        if (valid) begin
+            $display("conversion %0d: code %0d, bit-cycles %0d", conversions, code, cycles);
+            conversions <= conversions + 1;
+        end
+    end
+
     always_comb begin
         for (int k = 0; k < 20; k++) pins_out[38 - k] = dac[k];
         pins_out[18] = sample;
