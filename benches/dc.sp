@@ -3,8 +3,11 @@ NEVE-SAR DC inputs: eight code centres from -7/8 to +7/8 of full scale, each con
 .include $ROOT/benches/neve_sar.inc
 .include $ROOT/benches/harness.inc
 
-* codes 64 960 192 832 320 704 448 576, two frames each; the first frame converts from the
-* reset's previous code, mid-scale, as a warm-up frame at 512 would leave it
+* codes 64 960 192 832 320 704 448 576, two frames each
+* No warm-up frame: the reset leaves the previous code at 512, the code that a warm-up frame
+* at mid-scale converted, so every input is still converted twice in the same order and each
+* search starts from the same previous code. The array starts from its reset state instead of
+* a converted 512, so the first frame is a conversion after reset (doc/notes/bench-time.md).
 .param lsb = {2*vref/1024}
 vdiff vdiff 0 pwl(0 {-447.5*lsb}
 + 42.9u {-447.5*lsb} 42.91u {448.5*lsb}

@@ -42,7 +42,7 @@ low R and C); VREF 1.2 V. Min and max are over the three corners unless the row 
 otherwise. Source: "extracted" is the whole circuit with the extracted array (capacitance
 only) and the other blocks as schematics with estimated wire loads; "schematic" is a block
 bench; "model" is the real-number model with its parameters from that corner's block runs;
-"flow" is the routed logic in OpenSTA. Every figure comes from the sign-off run of
+"flow" is the routed logic in OpenSTA. Each figure carries the kind of the bench that made it. Every figure comes from the sign-off run of
 signoff/neve_sar.toml in `.ci/run` on a clean clone of commit 968eb90 (bench named in the last
 column; the flow bench is described in doc/blocks/flow.md), except the model's linearity ("linearity":
 `model/run_model.py --params FILE linearity` with each corner's model.params from that run,
@@ -53,7 +53,8 @@ column; the flow bench is described in doc/blocks/flow.md), except the model's l
 | Resolution | | 10 | | bit | | |
 | Conversion rate | | 62.5 | | kS/s | | |
 | Input range, differential | -1.2 | | +1.2 | V | | |
-| Source impedance | 0 | | 1 | kohm | extracted | dc, sequence (1 kohm), boot (0 ohm) |
+| Source impedance of the conversion rows | | 1 | | kohm | extracted | dc, sequence |
+| Source impedance of the switch stress row | 0 | | 0.1 | kohm | schematic | boot |
 | DC error, 8 inputs twice | | 1 | 1 | LSB | extracted | dc |
 | Code error, RLSB-first sequence | | 1 | 1 | LSB | extracted | sequence |
 | DNL at the MSB carries, 20 mismatch draws, tt | 0.060 | | 0.117 | LSB | extracted | cdac_dnl |
@@ -96,6 +97,17 @@ the specification's row (AVDD plus VREF) is met, and the logic is over its 1.0 u
 (doc/notes/logic-power.md). In power-down the logic keeps its clock tree running while CLK
 runs (2.23 uW); a host should stop CLK in power-down. The macro's area is not given: only the CDAC array and the logic
 are drawn; the switches, comparator, divider, drivers and the top-level floorplan are not.
+
+## Integration notes
+
+- Keep met5 off both CDAC arrays and off the top-plate route from each array to the
+  comparator and the switches. A met5 plane over one array adds about 630 fF to its top
+  plate, a 3.4 % gain error on that side (15 LSB at 7/8 of full scale; doc/blocks/cdac_layout.md,
+  `make met5-cost`). The array's GDS carries the keep-out as the met5 fill block and its LEF
+  as a met5 obstruction.
+- Tie DVDD to AVDD; the AVDD pin then carries the logic's current as well.
+- Stop CLK in power-down: the logic's clock tree keeps running while CLK runs.
+- Drive INP and INN from at most 1 kohm, the source impedance of the conversion benches.
 
 ## Power against operating code
 

@@ -60,7 +60,7 @@ switches is not drawn yet; the keep-out has to extend over it in the macro's flo
 array, extracts it twice in Magic (capacitance only, no threshold), once as drawn and once
 with a met5 plane over the whole cell, and compares the top plate's loads.
 
-| Figure (`make met5-cost`, nominal extraction) | As drawn | Met5 plane over the cell |
+| Figure (`make met5-cost` on commit cb283cd, nominal extraction) | As drawn | Met5 plane over the cell |
 |---|---|---|
 | top plate to the bottom-plate groups, units included | 18.49 pF | 18.49 pF |
 | top plate to fixed nodes (vss, substrate, plane) | 9.7 fF | 637.4 fF |

@@ -1,0 +1,66 @@
+# Whole-circuit benches: analysis time
+
+## Cause
+Each ngspice run evaluated its devices on two OpenMP threads, ngspice's default
+`num_threads`. Sign-off runs eight benches at once on eight cores, so sixteen threads shared
+eight cores and the waiting threads spun against each other. Eight copies of a 44 us cut of
+the sequence deck at tt (build/cut on this machine) took 171 to 186 s each with two threads
+and 41 to 47 s each with one. Alone, the same cut took 35.9 s with two threads and 38.2 s
+with one, with the same 10,024 time points.
+
+The whole-circuit decks also saved every node, about 2,000 vectors of 90,000 points a run,
+and the dc bench spent one of its 17 frames on a warm-up at mid-scale.
+
+## Tolerances tried
+A looser tolerance is allowed only where every code and bit-cycle count stays the same and
+each frame's charge moves by less than 1 %, against the run at reltol 1e-4 with the default
+trapezoidal integration. None passed, because several inputs of the conversion benches sit
+within the simulator's own error of a decision threshold.
+
+| Attempt | Setting | Analysis time at tt | Result |
+|---|---|---|---|
+| 1 | reltol 1e-3 | dc 277 s, sequence 273 s, step 280 s | wake frame 0 code 767 against 961; 19 code differences in dc, 16 in sequence, 21 in step |
+| 2 | reltol 1e-3, gear | dc 379 s, sequence 333 s, step 391 s | wake frame 0 energy 58.0 pJ against 49.1 pJ; 11 differences in dc, 4 in step |
+| 3 | trtol 7 (`set xtrtol=7`) | dc 337 s, sequence 319 s, step 343 s | 14 code or bit-cycle differences in dc, 5 in sequence, step charge up to 3.1 %, pd current +6 % |
+| 4 | largest step 100 ns | wake 149 s against 122 s | 5 % fewer iterations, more time; stopped |
+| 5 | trtol 2 (`set xtrtol=2`) | 11 % fewer iterations in wake | wake frame 1 code 960 against 961; stopped |
+
+In attempt 1 the comparator's latch outputs rang between 1.795 and 1.805 V on 20 ns steps
+while held, and at a clock edge the SR latch flipped in one 0.17 ns step. Note that ngspice
+lowers trtol from 7 to 1 for the whole circuit when it holds XSPICE 'A' devices, so these
+decks already run with a truncation error seven times tighter than ngspice's default; attempts 3
+and 5 loosened it again. KLU in place of the default sparse solver gave no gain either (wake
+137 s against 122 s).
+
+## Fix
+- `num_threads=1` in the [spice] options of signoff/neve_sar.toml: one thread a run.
+- The harness saves only the nodes that the frame table and the posts read.
+- The dc bench drops its warm-up frame. The reset leaves the previous code at 512, the code
+  that the warm-up frame converted, so every input is still converted twice, in the same
+  order, and each search starts from the same previous code. The array now starts the first
+  frame from its reset state rather than from a converted 512: that frame's charge is 29 %
+  lower at every corner, and at tt its code came out 64 (the ideal code) against 63 with the
+  warm-up frame, so the repeat at 64 took 3 bit-cycles against 5. The dc row reads codes only
+  and stays at 1 LSB at every corner.
+
+The tolerance stays at reltol 1e-4 with trapezoidal integration.
+
+## Check
+Runs of `signoff sim signoff/neve_sar.toml` on this machine with the fix (seven runs at once:
+the five benches at tt, dc at ss_cold and ff_hot), against the same benches at commit 9e99b44
+(two threads a run, every node saved, dc with its warm-up frame). The times of the base runs
+were taken with other runs on the machine and are not comparable with each other; the CI
+run in the README gives the times under sign-off's own load.
+
+| Bench | Corner | Analysis time | Codes and bit-cycles against 9e99b44 | Charge against 9e99b44 |
+|---|---|---|---|---|
+| dc | tt | 557 s | frame 0 64 against 63, frame 1 3 bit-cycles against 5, the rest the same | within 0.8 % after frame 0 |
+| dc | ss_cold | 503 s | the same (16 frames) | within 0.14 % after frame 0 |
+| dc | ff_hot | 581 s | the same (16 frames) | within 0.04 % after frame 0 |
+| sequence | tt | 522 s | the same (15 frames) | the same |
+| step | tt | 546 s | the same (18 frames) | the same; charge ratio 0.0217, power 0.5025 uW |
+| wake | tt | 122 s | the same (3 frames) | the same |
+| pd | tt and tt at 70 C | 63 s and 83 s | | current 15.378 and 17.398 nA, the same |
+
+With one thread a run and only the read nodes saved, sequence, step, wake and pd printed
+every figure to the digit as at 9e99b44.
