@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work, a second set of cases came later from a
 reading of the plan and the specification, and a third from a review of the first whole
-circuit (its numbers, 11 to 15, are the review's own). Each case below was worked through the plan, the
+circuit (its numbers, 11 to 19, are the review's own; 16 and 18 are not worked yet). Each case below was worked through the plan, the
 plan or the design was changed where it held, and the last column names what shows it now.
 Runs named "schematic" are ``signoff sim`` runs of the transistor netlists; the CDAC array is
 simulated from its extracted layout wherever it appears.
@@ -209,6 +209,28 @@ Review of the first whole circuit
        seven operating codes in both modes (doc/blocks/model.md: at tt 0.68 pC at
        mid-scale, 13 to 15 pC at +/-64 and +/-256 LSB, against 30 to 33 pC MSB-first); the
        point 64 LSB above mid-scale agreed with the transistors to 0.16 %.
+   * - 17
+     - serious
+     - The array's top plate is capm wired on met4 with nothing above it. A met5 strap or
+       shield laid over it at integration loads one side's top plate and gives that side a
+       gain error that the array-only extraction does not show.
+     - The layout script paints a met5 obstruction over the whole cell, written to the GDS as
+       the met5 fill block and to the LEF as a met5 OBS; the datasheet's integration notes
+       extend the keep-out over the top-plate route.
+     - ``make layout`` checks that the keep-out covers the cell in GDS and LEF
+       (scripts/cdac_keepout.py); tests/test_cdac_layout.py catches a planted copy without
+       it; the lef check of signoff/cdac_array.toml reads the LEF. ``make met5-cost``
+       extracted one array with a met5 plane over it: 627.7 fF more on the top plate, 3.39 %
+       gain on that side, 15.2 LSB at 7/8 of full scale (doc/blocks/cdac_layout.md).
+   * - 19
+     - minor
+     - The datasheet labelled the source-impedance row "extracted" while citing the boot
+       bench, a schematic block bench.
+     - The row is split: the conversion rows' 1 kohm (dc and sequence, extracted) and the
+       switch stress row's 0 and 100 ohm (boot, schematic). Every row's Source column names
+       the kind of its bench.
+     - The datasheet's table was read row by row against the benches of signoff/neve_sar.toml
+       and the CI run it cites.
 
 Open items found while building
 -------------------------------
