@@ -230,7 +230,8 @@ Review of the first whole circuit
        switch stress row's 0 and 100 ohm (boot, schematic). Every row's Source column names
        the kind of its bench.
      - The datasheet's table was read row by row against the benches of signoff/neve_sar.toml
-       and the CI run it cites.
+       and against the figures of the CI run of a13a56a that it cites; the model's linearity
+       rows come from a separate model run, which was not repeated.
 
 Open items found while building
 -------------------------------

@@ -57,9 +57,9 @@ the review table.
 ## Results
 
 The figures below come from the run of `signoff run signoff/neve_sar.toml` in `.ci/run` on a
-clean clone of commit 968eb90 (report in build/signoff/neve_sar/spec/table.md and values.csv).
-The run on commit 20b35db, which adds the row logic_power, gave the same figures in every row;
-later commits change documents only.
+clean clone of commit a13a56a (report in build/signoff/neve_sar/spec/table.md and values.csv).
+Every figure is the same as in the earlier runs on commits 968eb90 and 20b35db; later commits
+change documents only.
 Every analog block is transistors and the logic runs in d_cosim. The capacitor array in every
 transistor run is the extracted layout (capacitance only); the other blocks are schematics
 with estimated wire loads. The model rows come from the real-number model with its
@@ -165,9 +165,21 @@ The same run printed these figures, which no row judges:
 | input current in power-down | 0.003 nA | 0.002 nA | 0.016 nA | pd |
 | VALID pulses while PD is high | 0 | 0 | 0 | pd |
 
-One whole-circuit frame (16 us) took about 30 s of transient time at each corner in that
-run (sequence bench: 452 s for 15 frames at tt, 436 s at ss_cold, 438 s at ff_hot, ngspice's
-analysis time).
+Each ngspice run uses one thread, with eight runs at once on eight cores. In that run the
+whole-circuit benches took at most 565 s of ngspice analysis time each, under a third of
+sign-off's 30-minute time-out:
+
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| dc (16 frames) | 533 s | 487 s | 552 s |
+| sequence (15 frames) | 514 s | 519 s | 490 s |
+| step (18 frames) | 565 s | | |
+| wake (3 frames) | 142 s | 119 s | 128 s |
+| pd | 88 s | 66 s | 82 s |
+
+A frame of 16 us takes about 30 s. With ngspice's default of two threads a run, sixteen
+threads shared the eight cores and stalled each other; doc/notes/bench-time.md gives that
+cause and the tolerances that were tried and left, because each moved codes.
 
 The crossings of the specification's ranges (slow and cold, fast and hot at 1.62 V, and the
 passives against the transistors) are run outside CI by `make crossings`, which writes
@@ -199,11 +211,18 @@ After reset and after PD falls, vcm_fast precharges VCM for 4 cycles and no fram
     make demo     # one RLSB-first conversion sequence on transistors at typical (about 8 min)
     make test     # logic tests (Icarus, Verilator) and the Python tests
 
+`make demo` prints each conversion's code and bit-cycles as the logic in d_cosim reports it,
+with the seconds since the start, and ends with a table of the 15 codes against the ideal
+quantizer. It took 498 s alone on an 8-core machine at commit a13a56a, the first code
+after 27 s. Both commands first install pytest, numpy and klayout from PyPI where the Python
+in use lacks them (`make python-deps`).
+
 `make` builds the d_cosim library of the logic, checks the generated array netlist and draws
 the array into build/layout/ (`make layout`). `make signoff` runs the whole sign-off,
 `make crossings` runs the crossing corners and rewrites doc/crossings.md, `make frame-time`
 times one whole-circuit frame at tt and ss_cold, `make layout-picture` redraws
-doc/blocks/cdac_layout.png, and `make search-exhaustive` runs the search against every
+doc/blocks/cdac_layout.png, `make met5-cost` extracts one array under a met5 plane (the cost
+that the array's met5 keep-out avoids, doc/blocks/cdac_layout.md), and `make search-exhaustive` runs the search against every
 previous code and input. `make flow` takes the logic through the OpenROAD flow into
 build/flow, `make logic-bench`, `make reset-test` and `make logic-equivalence` run the logic
 benches, `make model-linearity PARAMS=FILE` and `make model-spectrum PARAMS=FILE` run the
@@ -223,21 +242,19 @@ and `make plots` redraws the datasheet's plots from the run folders of `make sig
 | KLayout with its Python module ($PYTHON_EXE) | DRC of the array, and its picture |
 | Icarus Verilog 12 or later | the model, the logic bench, the reset test, the encoder and decoder testbench, gate-level activity |
 | OpenROAD-flow-scripts in $FLOW_HOME (Yosys, OpenROAD, OpenSTA) | the logic's flow, slack and power |
-| Python 3 with numpy and pytest | bench posts, the model's driver and metrics, and their tests |
+| Python 3 with numpy, pytest and klayout | bench posts, the model's driver and metrics, the array's keep-out check, and their tests (`make python-deps` installs them) |
 | matplotlib (optional) | the datasheet's plots, outside CI |
 | sky130A under $PDK_ROOT | device models, sky130_fd_sc_hd cells and Liberty |
 
-`.ci/run` installs pytest and numpy from PyPI and Icarus Verilog from Debian if missing, takes
-ORFS from /opt/orfs/flow when FLOW_HOME is not set, then builds, signs off every
-configuration in signoff/ with each one's time, prints the pending list and each run's CPU
-time, and runs `make test`. On a clean clone of commit 968eb90 with an empty HOME on 8 cores it
-took 1556 s in all: 28 s for signoff/cdac_array.toml, 1419 s for signoff/neve_sar.toml (956 s
-for the rows, 463 s for the four planted faults) and 78 s for the tests. The same run on commit
-20b35db took 1731 s (1188 s for the rows, 423 s for the faults): its ngspice runs took 7824 s
-of analysis time against 5855 s for the same decks in the first run, so the margin to 30
-minutes is small on a busy machine. The rows are bound by the sum of the whole-circuit
-runs over eight slots; the faults by the model bench, whose three corners ran in two rounds
-in the fault run of driver_gate_crossed.
+`.ci/run` installs Icarus Verilog from Debian if missing and the Python packages through
+`make python-deps`, takes ORFS from /opt/orfs/flow when FLOW_HOME is not set, then builds,
+signs off every configuration in signoff/ with its wall and CPU time, prints the ngspice
+analysis time of every run and their sum, the pending list, and runs `make test`. On a clean
+clone of commit a13a56a with an empty HOME on 8 cores it took 1519 s in all: 31 s for
+signoff/cdac_array.toml, 1367 s for signoff/neve_sar.toml (920 s for the rows, 447 s for the
+four planted faults; 8476 CPU s, of which 6459 s were the ngspice analysis of its 129 runs)
+and 81 s for the tests. The rows are bound by the whole-circuit runs over eight slots, the
+faults by the model bench, whose replay takes about 150 s a corner.
 
 ## Status
 
@@ -250,4 +267,6 @@ which fails pd_current; the comparator's output isolation tied off, which fails
 pd_decay_current; a b2b driver pull-down on b3b's input, a state-dependent crowbar that the
 model's parameters can't absorb, which fails model_charge_agreement), one in the logic (Rule Y
 of an Encode slice on its own bit pair, which fails logic_code_errors) and one in the array's
-layout script (a strap on the wrong group, caught by LVS in signoff/cdac_array.toml).
+layout script (a strap on the wrong group, caught by LVS in signoff/cdac_array.toml). A sixth,
+the array's met5 keep-out left out of the layout script, is caught by the project's own
+keep-out check in `make layout` (tests/test_cdac_layout.py).

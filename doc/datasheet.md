@@ -39,13 +39,15 @@ search on the same DAC.
 
 Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C), ff_hot (ff, 1.98 V, 70 C,
 low R and C); VREF 1.2 V. Min and max are over the three corners unless the row says
-otherwise. Source: "extracted" is the whole circuit with the extracted array (capacitance
-only) and the other blocks as schematics with estimated wire loads; "schematic" is a block
-bench; "model" is the real-number model with its parameters from that corner's block runs;
-"flow" is the routed logic in OpenSTA. Each figure carries the kind of the bench that made it. Every figure comes from the sign-off run of
-signoff/neve_sar.toml in `.ci/run` on a clean clone of commit 968eb90 (bench named in the last
+otherwise. The Source column gives the kind of bench that made each figure: "extracted" is a
+bench with the extracted array (capacitance only), either the whole circuit with the other
+blocks as schematics with estimated wire loads or, for cdac_dnl, both arrays with their
+drivers; "schematic" is a block bench of schematics only; "model" is the real-number model
+with its parameters from that corner's block runs; "flow" is the routed logic in OpenSTA.
+Every figure comes from the sign-off run of
+signoff/neve_sar.toml in `.ci/run` on a clean clone of commit a13a56a (bench named in the last
 column; the flow bench is described in doc/blocks/flow.md), except the model's linearity ("linearity":
-`model/run_model.py --params FILE linearity` with each corner's model.params from that run,
+`model/run_model.py --params FILE linearity` with each corner's model.params from the run of 968eb90,
 16 ramp samples a code, noise seed 1; `make plots` runs it at tt).
 
 | Parameter | Min | Typ (tt) | Max | Unit | Source | Run |
