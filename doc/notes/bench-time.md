@@ -64,3 +64,6 @@ run in the README gives the times under sign-off's own load.
 
 With one thread a run and only the read nodes saved, sequence, step, wake and pd printed
 every figure to the digit as at 9e99b44.
+
+In `.ci/run` on a clean clone of a13a56a, with eight runs at once, the longest whole-circuit
+run was step at tt with 565 s, and dc took 533, 487 and 552 s at tt, ss_cold and ff_hot.
