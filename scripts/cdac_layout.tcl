@@ -320,7 +320,7 @@ if {[catch {
     set size [box size]
     puts "cdac_layout: [expr {[lindex $size 0] / 200.0}] um x [expr {[lindex $size 1] / 200.0}] um"
 
-    # Met5 keep-out over the whole cell, top-plate route included: met5 over the array
+    # Met5 keep-out over the whole cell, top-plate port included: met5 over the array
     # loads the top plate (doc/blocks/cdac_layout.md). Written to GDS as the met5 fill
     # block and to LEF as a met5 obstruction.
     set bounds [box values]

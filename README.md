@@ -177,7 +177,7 @@ sign-off's 30-minute time-out:
 | wake (3 frames) | 142 s | 119 s | 128 s |
 | pd | 88 s | 66 s | 82 s |
 
-A frame of 16 us takes about 30 s. With ngspice's default of two threads a run, sixteen
+A frame of 16 us took about 30 s in that run. With ngspice's default of two threads a run, sixteen
 threads shared the eight cores and stalled each other; doc/notes/bench-time.md gives that
 cause and the tolerances that were tried and left, because each moved codes.
 

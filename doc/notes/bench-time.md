@@ -17,6 +17,11 @@ each frame's charge moves by less than 1 %, against the run at reltol 1e-4 with 
 trapezoidal integration. None passed, because several inputs of the conversion benches sit
 within the simulator's own error of a decision threshold.
 
+Attempts 1 and 2 ran on the tree of 9e99b44 (two threads a run), attempts 3 to 5 on the tree
+of 87e7cc7 with one thread a run, each as `signoff sim` of dc, sequence, step, wake and pd at
+tt with the setting changed and other runs on the machine. Attempts 4 and 5 were stopped once
+wake had finished.
+
 | Attempt | Setting | Analysis time at tt | Result |
 |---|---|---|---|
 | 1 | reltol 1e-3 | dc 277 s, sequence 273 s, step 280 s | wake frame 0 code 767 against 961; 19 code differences in dc, 16 in sequence, 21 in step |
