@@ -254,7 +254,9 @@ clone of commit a13a56a with an empty HOME on 8 cores it took 1519 s in all: 31 
 signoff/cdac_array.toml, 1367 s for signoff/neve_sar.toml (920 s for the rows, 447 s for the
 four planted faults; 8476 CPU s, of which 6459 s were the ngspice analysis of its 129 runs)
 and 81 s for the tests. The rows are bound by the whole-circuit runs over eight slots, the
-faults by the model bench, whose replay takes about 150 s a corner.
+faults by the model bench, whose replay takes about 150 s a corner. A second run on a clean
+clone of e4639ae took 1409 s with the same figures in every row; its longest ngspice run was
+step at tt with 492 s, and its runs summed to 5853 s of analysis time.
 
 ## Status
 

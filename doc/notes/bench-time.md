@@ -71,4 +71,5 @@ With one thread a run and only the read nodes saved, sequence, step, wake and pd
 every figure to the digit as at 9e99b44.
 
 In `.ci/run` on a clean clone of a13a56a, with eight runs at once, the longest whole-circuit
-run was step at tt with 565 s, and dc took 533, 487 and 552 s at tt, ss_cold and ff_hot.
+run was step at tt with 565 s, and dc took 533, 487 and 552 s at tt, ss_cold and ff_hot. The run on
+e4639ae gave 492 s for step and 491, 454 and 486 s for dc.
