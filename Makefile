@@ -2,7 +2,7 @@
 SHELL := bash
 PYTHON ?= python3
 CONFIG := signoff/neve_sar.toml
-RTL := rtl/clock_gate.sv rtl/rlsb_encode.sv rtl/rlsb_decode.sv rtl/sar_logic.sv
+RTL := rtl/clock_gate.sv rtl/frame_flop.sv rtl/rlsb_encode.sv rtl/rlsb_decode.sv rtl/sar_logic.sv
 
 .PHONY: all cosim netlists layout layout-picture met5-cost rtl-tests search-exhaustive logic-bench reset-test logic-equivalence python-deps pytest test demo signoff blocks frame-time crossings clean
 

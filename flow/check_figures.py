@@ -9,7 +9,7 @@ import re
 import sys
 
 FIGURES = ("route_violations", "setup_slack_ns", "hold_slack_ns", "power_uw", "power_rlsb_first_uw",
-           "power_msb_first_uw", "power_pd_uw", "cells", "area_um2")
+           "power_msb_first_uw", "power_pd_uw", "pd_current_na", "cells", "area_um2")
 COUNTS = ("route_violations", "cells")
 NUMBER = re.compile(r"-?\d+(\.\d+)?([eE][-+]?\d+)?")
 

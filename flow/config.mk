@@ -23,16 +23,28 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.45
 
+# No timing-driven buffering in global placement. At 2 MHz no path needs it, and its buffers
+# sat on nets that switch every trial (0.24 uW of 2.88 uW on the steps).
+export GPL_TIMING_DRIVEN = 0
+
 # One free site beside each cell: met1 shorts at the pins otherwise cost the router
 # several passes.
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
-# Clock tree of small buffers. By default CTS built it of clkbuf_16, added dummy loads, and
-# delayed the ungated branch with a chain of buffers to match the latency behind the clock
-# gates: 8 of 13 uW at typical. At 2 MHz that skew is left to hold repair.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load -no_insertion_delay \
+# No clock tree behind the root gate. Every gated clock of this logic has a few sinks, and by
+# default CTS buffered each one (clkbuf_4 trees drew 0.85 uW of 3.6 uW on the steps) and, with
+# clkbuf_16 and dummy loads, 8 of 13 uW before that. CTS is given the clk port's net alone,
+# whose one sink is the root gate; the nets behind the gates stay unbuffered, and the skew
+# between gate levels is left to hold repair, which 2 MHz allows.
+export CTS_ARGS = -clk_nets clk -dont_use_dummy_load -no_insertion_delay \
     -buf_list {sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4}
 
 # violation count after the last detailed-route pass
 export POST_DETAIL_ROUTE_TCL = $(FLOW_SOURCE)route_violations.tcl
+
+# Small buffers only: the resizer's buf_4 and larger sat on nets that switch every trial.
+export DONT_USE_CELLS += sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__buf_6 sky130_fd_sc_hd__buf_8 \
+    sky130_fd_sc_hd__buf_12 sky130_fd_sc_hd__buf_16 sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__clkbuf_16 \
+    sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__inv_6 sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__inv_12 \
+    sky130_fd_sc_hd__inv_16

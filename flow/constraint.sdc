@@ -9,6 +9,16 @@ set_input_transition 1.0 [get_ports clk]
 set_clock_uncertainty -setup 0.5 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
+# Ripple frame counter: bit 0 on the root clock behind the root gate, each further bit clocked
+# by the Q_N of the bit below, which drives that clock pin only. Each is a generated clock of
+# half the rate of the one before. The source is the clk port: with the register's own clock
+# pin behind the root gate as the source, OpenSTA did not return from propagating the clocks.
+create_generated_clock -name frame_1 -source [get_ports clk] -divide_by 2 [get_pins {count_flop.kit_flop/Q_N}]
+foreach stage {1 2 3} {
+    create_generated_clock -name frame_[expr {$stage + 1}] -source [get_ports clk] \
+        -divide_by [expr {2 << $stage}] [get_pins "ripple\\\[$stage\\\].stage.kit_flop/Q_N"]
+}
+
 # 5% derate on cells and nets, early and late
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

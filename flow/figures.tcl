@@ -129,5 +129,7 @@ puts [format "flow.power_uw = %.3f" [expr { $power * 1e6 }]]
 puts [format "flow.power_rlsb_first_uw = %.3f" [expr { $power_rlsb * 1e6 }]]
 puts [format "flow.power_msb_first_uw = %.3f" [expr { $power_msb * 1e6 }]]
 puts [format "flow.power_pd_uw = %.4f" [expr { $power_pd * 1e6 }]]
+# DVDD current in power-down, at the 1.8 V of the typical Liberty
+puts [format "flow.pd_current_na = %.2f" [expr { $power_pd / 1.8 * 1e9 }]]
 puts "flow.cells = $cells"
 puts [format "flow.area_um2 = %.1f" $core_area]

@@ -22,6 +22,8 @@ for file in $rtl; do
     [ -f "$file" ] || { echo "flow: missing RTL file $file"; exit 1; }
     # the kit's integrated clock gate in place of the RTL latch and AND
     [ "$file" = rtl/clock_gate.sv ] && file=flow/clock_gate.sv
+    # the kit's flip-flop with Q_N for each counter bit, under a name the SDC can find
+    [ "$file" = rtl/frame_flop.sv ] && file=flow/frame_flop.sv
     FLOW_RTL="$FLOW_RTL $root/$file"
 done
 export FLOW_RTL

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import adc_metrics  # noqa: E402
 import codecheck  # noqa: E402
 
-SOURCES = ["rtl/clock_gate.sv", "rtl/rlsb_encode.sv", "rtl/rlsb_decode.sv", "rtl/sar_logic.sv",
+SOURCES = ["rtl/clock_gate.sv", "rtl/frame_flop.sv", "rtl/rlsb_encode.sv", "rtl/rlsb_decode.sv", "rtl/sar_logic.sv",
            "model/neve_sar_model.sv", "model/tb_model.sv"]
 STEP_DECK = ROOT / "benches" / "step.sp"
 CODES = 1024

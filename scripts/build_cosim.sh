@@ -8,7 +8,7 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 out="$root/build/cosim"
 ngspice_src="${NGSPICE_SCRIPTS:-$(dirname "$(dirname "$(command -v ngspice)")")/share/ngspice/scripts}/src"
-sources=("$root/rtl/clock_gate.sv" "$root/rtl/rlsb_encode.sv" "$root/rtl/rlsb_decode.sv" "$root/rtl/sar_logic.sv" "$root/rtl/sar_cosim.sv")
+sources=("$root/rtl/clock_gate.sv" "$root/rtl/frame_flop.sv" "$root/rtl/rlsb_encode.sv" "$root/rtl/rlsb_decode.sv" "$root/rtl/sar_logic.sv" "$root/rtl/sar_cosim.sv")
 
 [ -f "$ngspice_src/verilator_shim.cpp" ] || { echo "no verilator_shim.cpp under $ngspice_src" >&2; exit 1; }
 rm -rf "$out"

@@ -19,7 +19,7 @@ ROUTE_REPORT = os.path.join(CASES, "route_drc_12.rpt")
 KNOWN = {
     "route_violations": "0", "setup_slack_ns": "47.089", "hold_slack_ns": "0.215",
     "power_uw": "6.926", "power_rlsb_first_uw": "6.090", "power_msb_first_uw": "7.747",
-    "power_pd_uw": "2.2311",
+    "power_pd_uw": "2.2311", "pd_current_na": "1239.50",
     "cells": "1646", "area_um2": "33616.0",
 }
 

@@ -6,7 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 IDEAL = ROOT / "model" / "ideal.params"
-RTL = [ROOT / "rtl" / name for name in ("clock_gate.sv", "rlsb_encode.sv", "rlsb_decode.sv", "sar_logic.sv")]
+RTL = [ROOT / "rtl" / name for name in ("clock_gate.sv", "frame_flop.sv", "rlsb_encode.sv", "rlsb_decode.sv", "sar_logic.sv")]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import adc_metrics  # noqa: E402

@@ -17,7 +17,7 @@ for name in rlsb_encode rlsb_decode sar_logic; do
     git -C "$root" show "$revision:rtl/$name.sv" \
         | sed -E 's/\b(rlsb_encode|rlsb_decode|sar_logic)\b/\1_reference/g' > "$build/${name}_reference.sv"
 done
-sources=("$root/rtl/clock_gate.sv" "$root/rtl/rlsb_encode.sv" "$root/rtl/rlsb_decode.sv" "$root/rtl/sar_logic.sv"
+sources=("$root/rtl/clock_gate.sv" "$root/rtl/frame_flop.sv" "$root/rtl/rlsb_encode.sv" "$root/rtl/rlsb_decode.sv" "$root/rtl/sar_logic.sv"
          "$build/rlsb_encode_reference.sv" "$build/rlsb_decode_reference.sv" "$build/sar_logic_reference.sv"
          "$root/tests/logic/tb_equivalence.sv")
 

@@ -17,7 +17,7 @@ rm -rf "$build"
 mkdir -p "$build"
 
 iverilog -g2012 -o "$build/tb_logic.vvp" -y "$model_dir" -Y .sv \
-    "$root/rtl/clock_gate.sv" "$root/rtl/rlsb_encode.sv" "$root/rtl/rlsb_decode.sv" "$root/rtl/sar_logic.sv" \
+    "$root/rtl/clock_gate.sv" "$root/rtl/frame_flop.sv" "$root/rtl/rlsb_encode.sv" "$root/rtl/rlsb_decode.sv" "$root/rtl/sar_logic.sv" \
     "$model_dir/neve_sar_model.sv" "$root/tests/logic/tb_logic.sv" > "$build/build.log" 2>&1 \
     || { grep -v 'sorry' "$build/build.log" >&2; echo "run_logic: build failed" >&2; exit 1; }
 

@@ -8,7 +8,7 @@ build=$(realpath -m "${1:-${SIGNOFF_DIR:-$root/build/logic}}")/tb_reset
 rm -rf "$build"
 mkdir -p "$build"
 iverilog -g2012 -o "$build/tb_reset.vvp" \
-    "$root/rtl/clock_gate.sv" "$root/rtl/rlsb_encode.sv" "$root/rtl/rlsb_decode.sv" "$root/rtl/sar_logic.sv" \
+    "$root/rtl/clock_gate.sv" "$root/rtl/frame_flop.sv" "$root/rtl/rlsb_encode.sv" "$root/rtl/rlsb_decode.sv" "$root/rtl/sar_logic.sv" \
     "$root/tests/logic/tb_reset.sv" > "$build/build.log" 2>&1 \
     || { grep -v 'sorry' "$build/build.log" >&2; echo "run_reset: build failed" >&2; exit 1; }
 

@@ -14,7 +14,7 @@ module tb_search;
 
     // input as an ideal code, beyond full scale too
     int input_code = 512;
-    int code_errors = 0, cycle_errors = 0, known_trials = 0, residue_errors = 0, conversions = 0;
+    int code_errors = 0, cycle_errors = 0, known_trials = 0, residue_errors = 0, conversions = 0, overruns = 0;
     int max_cycles = 0, lower = 0, upper = 1023;
 
     // comparator offset and noise in LSB (+offset_lsb, +noise_lsb, +seed); the input sits at
@@ -94,6 +94,8 @@ module tb_search;
             code_errors++;
         end
         if (cycles > max_cycles) max_cycles = cycles;
+        // a search cut off by the frame's end posts 28 bit-cycles
+        if (cycles == 5'd28) overruns++;
         if (ideal_comparator && expected_cycles >= 0 && cycles != 5'(expected_cycles)) begin
             $display("FAIL cycles: to %0d took %0d, expected %0d", value, cycles, expected_cycles);
             cycle_errors++;
@@ -180,9 +182,9 @@ module tb_search;
         $display("control: %0d idle errors, %0d power-down errors, %0d wake-up errors (vcm_fast for %0d cycles)",
                  idle_errors, pd_errors, wake_errors, fast_cycles);
         $display("search: %0d conversions, %0d code errors, %0d cycle errors, %0d known trials taken, %0d residues beyond 512 LSB, at most %0d bit-cycles, %0d overruns",
-                 conversions, code_errors, cycle_errors, known_trials, residue_errors, max_cycles, int'(dut.overrun));
+                 conversions, code_errors, cycle_errors, known_trials, residue_errors, max_cycles, overruns);
         if (code_errors + cycle_errors + known_trials + residue_errors + idle_errors + pd_errors + wake_errors == 0
-            && dut.overrun == 1'b0)
+            && overruns == 0)
             $display("1 passed, 0 failed");
         else
             $display("0 passed, 1 failed");
