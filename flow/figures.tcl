@@ -79,6 +79,11 @@ foreach gate [get_cells -filter "ref_name =~ sky130_fd_sc_hd__dlclkp*" *] {
 # The kit's Liberty sets no fanout limit, and max_fanout_violation_count crashes without one.
 set electrical [expr { [sta::max_slew_violation_count] + [sta::max_capacitance_violation_count] }]
 puts "slew and capacitance violations: $electrical"
+# The gated clock nets have no tree, so a heavy one shows here first.
+if { $electrical != 0 } {
+  report_check_types -max_slew -max_capacitance -violators
+  error "figures: $electrical slew or capacitance violations"
+}
 
 # power at typical from each activity file; the first one is the figure
 proc power_from_vcd { vcd scope } {

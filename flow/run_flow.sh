@@ -52,7 +52,7 @@ for file in 6_final.odb 6_final.v 6_final.spef; do
 done
 
 # each RTL clock gate on one kit clock gate, and no other latch
-gates=$(cat $rtl | grep -cE '^\s*clock_gate\s+\w+\s*\(' || true)
+gates=$(cat $rtl | grep -cE '^\s*clock_gate\s+(#\(.*\)\s*)?\w+\s*\(' || true)
 kit_gates=$(grep -cE '^\s*sky130_fd_sc_hd__dlclkp_[0-9]+\s' "$results/6_final.v" || true)
 latches=$(grep -cE '^\s*sky130_fd_sc_hd__dl[xr]' "$results/6_final.v" || true)
 echo "flow: $kit_gates kit clock gates for $gates in the RTL, $latches other latches"

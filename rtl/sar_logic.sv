@@ -316,7 +316,8 @@ module sar_logic (
 
     logic control_clk, search_clk, wake_clk, result_clk, high_clk, low_clk;
     clock_gate control_gate (.clk(root_clk),    .enable(control_enable), .gated_clk(control_clk));
-    clock_gate search_gate  (.clk(root_clk),    .enable(search_enable),  .gated_clk(search_clk));
+    // the search clock has 17 flip-flops and two gates to drive, and no tree
+    clock_gate #(.Drive(2)) search_gate (.clk(root_clk), .enable(search_enable), .gated_clk(search_clk));
     clock_gate wake_gate    (.clk(control_clk), .enable(wake_enable),    .gated_clk(wake_clk));
     clock_gate result_gate  (.clk(control_clk), .enable(result_enable),  .gated_clk(result_clk));
     clock_gate high_gate    (.clk(search_clk),  .enable(high_enable),    .gated_clk(high_clk));

@@ -99,3 +99,10 @@ def test_missing_inputs_fail(tiny, tmp_path):
     assert run.returncode != 0 and not values
     run, values, _ = figures(tiny, ACTIVITY_MSB_VCD=str(tmp_path / "none.vcd"))
     assert run.returncode != 0 and not values
+
+
+def test_slew_violation_fails(tiny):
+    run, values, _ = figures(tiny, FLOW_SDC=os.path.join(CASES, "tiny_heavy_load.sdc"))
+    assert run.returncode != 0
+    assert "slew or capacitance violations" in run.stdout + run.stderr
+    assert not values
