@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/neve_sar.toml
 RTL := rtl/clock_gate.sv rtl/frame_flop.sv rtl/rlsb_encode.sv rtl/rlsb_decode.sv rtl/sar_logic.sv
 
-.PHONY: all cosim netlists layout layout-picture met5-cost rtl-tests search-exhaustive logic-bench reset-test logic-equivalence python-deps pytest test demo signoff blocks frame-time crossings clean
+.PHONY: all cosim netlists layout layout-picture met5-cost rtl-tests search-exhaustive logic-bench reset-test logic-equivalence logic-budget logic-spice python-deps pytest test demo signoff blocks frame-time crossings clean
 
 all: netlists cosim layout
 
@@ -79,6 +79,23 @@ reset-test:
 # gated logic against the ungated RTL before the gating, in Icarus, Verilator and d_cosim
 logic-equivalence:
 	tests/logic/run_equivalence.sh build/logic
+
+# energy per frame of the logic from the tt Liberty, with the RTL's events on the step sequence
+TT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+logic-budget:
+	mkdir -p build/events
+	iverilog -g2012 -s tb_events -o build/events/tb_events.vvp $(RTL) flow/tb_activity.sv flow/tb_events.sv
+	vvp -n build/events/tb_events.vvp +mode=rlsb +vcd=build/events/activity.vcd | grep '^events'
+	$(PYTHON) flow/energy_budget.py $(TT_LIB) flow/energy_budget.csv
+
+# the routed logic on transistors: the step sequence and power-down at tt, on a flow work folder
+# (flow/run_flow.sh FLOW_WORK first); hours, outside CI
+FLOW_WORK ?= build/flow
+FRAMES ?= 9
+
+logic-spice:
+	$(PYTHON) flow/spice_power.py $(FLOW_WORK) step pd_tt --frames $(FRAMES)
 
 # Python packages that the tests and the bench posts import, installed where missing
 PYTHON_PACKAGES := pytest numpy klayout

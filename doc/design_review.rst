@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work, a second set of cases came later from a
 reading of the plan and the specification, and a third from a review of the first whole
-circuit (its numbers, 11 to 19, are the review's own; 16 and 18 are not worked yet). Each case below was worked through the plan, the
+circuit (its numbers, 11 to 19, are the review's own). Each case below was worked through the plan, the
 plan or the design was changed where it held, and the last column names what shows it now.
 Runs named "schematic" are ``signoff sim`` runs of the transistor netlists; the CDAC array is
 simulated from its extracted layout wherever it appears.
@@ -209,6 +209,24 @@ Review of the first whole circuit
        seven operating codes in both modes (doc/blocks/model.md: at tt 0.68 pC at
        mid-scale, 13 to 15 pC at +/-64 and +/-256 LSB, against 30 to 33 pC MSB-first); the
        point 64 LSB above mid-scale agreed with the transistors to 0.16 %.
+   * - 16
+     - serious
+     - The port table ties DVDD to AVDD, so the AVDD pin carries the logic's current, which the
+       benches cannot see (the logic runs in d_cosim). The flow gave 5.62 uW of logic on the
+       steps beside 0.50 uW of analog, and 2.23 uW (1.24 uA) in power-down with CLK running.
+     - The logic was redesigned for energy: the search held in the DAC register without
+       bounds, one root clock gate that closes once PD has parked the banks, a ripple frame
+       counter, finer gates, no clock tree behind the root gate. Rows logic_power,
+       logic_pd_current and logic_pd_current_hot, and goals for the tied pin. The step power
+       fell to 2.92 uW and the power-down current at tt to 32 nA (met); the 1.0 uW budget is
+       out of reach by its energy budget (14.3 of its 16 pJ go to what runs on every edge), and
+       at ff_hot the logic's leakage alone is 249 nA. Both stand in signoff/pending with the
+       goals; the fix for the leakage, a switched logic supply, is not built.
+     - Flow bench (figures logic_power and logic_pd_current, and logic_pd_current_hot from the
+       routed netlist on transistors); ``make logic-equivalence``, ``make search-exhaustive``,
+       ``make rtl-tests`` and the logic bench for the pins; ``make logic-budget``;
+       ``make logic-spice`` for the step sequence on transistors (doc/blocks/flow.md);
+       doc/notes/logic-power.md and doc/notes/logic-pd-leakage.md.
    * - 17
      - serious
      - The array's top plate is capm wired on met4 with nothing above it. A met5 strap or
@@ -222,6 +240,17 @@ Review of the first whole circuit
        it; the lef check of signoff/cdac_array.toml reads the LEF. ``make met5-cost``
        extracted one array with a met5 plane over it: 627.7 fF more on the top plate, 3.39 %
        gain on that side, 15.2 LSB at 7/8 of full scale (doc/blocks/cdac_layout.md).
+   * - 18
+     - minor
+     - The plan's fix for case 6 was a ripple frame counter; the counter was synchronous on
+       CLK, five flip-flops every cycle, and no recorded attempt tried to lower it.
+     - The frame counter ripples: bit 0 on the root clock, each further bit a dfrbp_1 clocked
+       by the Q_N of the bit below, generated clocks in the SDC; PD clears it through the
+       powered_down register.
+     - ``make logic-equivalence`` (0 mismatches against the RTL of 4571811 in Icarus, Verilator
+       and d_cosim); the energy budget's counter rows (5.6 pJ a frame) and the flow's power of
+       its five flip-flops (0.33 uW, flow run at 3035aa2) against 5 x 46 fJ x 32 = 7.4 pJ for
+       a synchronous counter's clock pins alone.
    * - 19
      - minor
      - The datasheet labelled the source-impedance row "extracted" while citing the boot

@@ -97,3 +97,10 @@ echo "flow: figures $(( $(date +%s) - started )) s"
 
 # every figure once, as a number, in the form the sign-off bench reads
 python3 flow/check_figures.py "$work/figures.log" "$reports/5_route_drc.rpt"
+
+# the routed netlist on transistors in power-down with CLK running, ff at 1.98 V and 70 C
+started=$(date +%s)
+python3 flow/spice_power.py "$work" pd_hot --out "$work/spice" > "$work/spice_pd_hot.log" 2>&1 \
+    || { tail -20 "$work/spice_pd_hot.log"; echo "flow: transistor-level power-down run failed"; exit 1; }
+grep -E '^pd_(current|leakage)_hot_na = ' "$work/spice_pd_hot.log"
+echo "flow: transistor-level power-down $(( $(date +%s) - started )) s"

@@ -13,9 +13,9 @@ search on the same DAC.
 - split CDAC of 512 units of cap_mim_m3_1 a side, drawn in common-centroid with a dummy ring
 - double-tail dynamic comparator, input pair in weak inversion, supply switched off in power-down
 - RLSB-first search: code 17 to 18 in 4 bit-cycles, 511 to 514 in 5
-- 0.50 uW on AVDD and VREF on +/-3 LSB steps at mid-scale (tt), 15 nA in power-down
+- 0.50 uW on AVDD and VREF and 2.92 uW on DVDD on +/-3 LSB steps at mid-scale (tt); in power-down 15 nA on AVDD and VREF, and 32 nA of logic with CLK running (tt)
 - on-chip VCM (AVDD/2) with fast precharge: first code 10 us after PD falls
-- synthesisable conversion logic with clock-gated register banks
+- synthesisable conversion logic behind one root clock gate, closed in power-down
 
 ## Pins
 
@@ -29,7 +29,7 @@ search on the same DAC.
 | CLK | in | 2 MHz bit clock |
 | RST_N | in | asynchronous reset, active low |
 | START | in | conversions run while high, synchronous to CLK |
-| PD | in | power-down, active high, synchronous to CLK |
+| PD | in | power-down, active high, synchronous to CLK; with CLK running the logic then draws 32 nA at tt (flow) and 270 nA at ff_hot on transistors, 249 nA of it leakage that stopping CLK does not remove |
 | MSB_FIRST | in | static mode pin: MSB-first search when high |
 | CODE[9:0] | out | result, offset binary (511/512 at 0 V) |
 | VALID | out | one-cycle pulse at the end of every conversion |
@@ -74,17 +74,21 @@ column; the flow bench is described in doc/blocks/flow.md), except the model's l
 | AVDD plus VREF, same steps, RLSB-first (limit 2.5 uW) | | 0.503 | | uW | extracted | step |
 | AVDD power, same steps, MSB-first | | 0.611 | | uW | extracted | step |
 | VREF power, same steps, MSB-first | | 2.373 | | uW | extracted | step |
-| DVDD power, same steps, RLSB-first | | 5.62 | | uW | flow | flow |
-| DVDD power, same steps, MSB-first | | 7.25 | | uW | flow | flow |
+| DVDD power, same steps, RLSB-first | | 2.92 | | uW | flow | flow |
+| DVDD power, same steps, MSB-first | | 3.89 | | uW | flow | flow |
+| Macro power, AVDD, VREF and DVDD, same steps, RLSB-first | | 3.43 | | uW | extracted and flow | step, flow |
+| Walden figure of merit, P / (2^ENOB fs), macro, RLSB-first steps | | 59.8 | | fJ/step | extracted, flow and model | step, flow, model |
+| Walden figure of merit, AVDD and VREF alone | | 8.8 | | fJ/step | extracted and model | step, model |
 | AVDD current in power-down, START high, CLK running | 12.0 | 15.3 | 36.2 | nA | extracted | pd |
 | VREF current in power-down | 0.045 | 0.049 | 0.102 | nA | extracted | pd |
-| DVDD power in power-down, CLK running, START high | | 2.23 | | uW | flow | flow |
-| DVDD power in power-down, CLK stopped (leakage) | | 0.006 | | uW | flow | flow |
+| DVDD current in power-down, CLK running, START high | | 32.0 | 270.4 | nA | flow (tt), transistors (ff_hot) | flow |
+| DVDD current in power-down, CLK stopped (leakage) | | 2.3 | 249.2 | nA | flow (tt), transistors (ff_hot) | flow |
+| Macro current in power-down, AVDD, VREF and DVDD, CLK running | | 47.4 | 306.7 | nA | extracted, flow and transistors | pd, flow |
 | AVDD plus VREF in power-down, tt at 70 C | | 17.4 | | nA | extracted | pd |
 | VCM within 1 mV after PD falls | 1.16 | 1.40 | 1.71 | us | extracted | wake |
 | First conversion 10 us after PD falls, error to the settled code | | 1 | 1 | LSB | extracted | wake |
 | Area, one CDAC array | | 28,397 | | um^2 | layout | cdac_array configuration |
-| Area, logic core (cells 11,243 um^2) | | 33,365 | | um^2 | flow | flow |
+| Area, logic core (cells 8,277 um^2) | | 24,248 | | um^2 | flow | flow |
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so the comparator's
 first stage is taken from .noise at its integration operating point over the integration
@@ -93,12 +97,17 @@ array without mismatch and the comparator noise (0.11 LSB rms, 16 samples a code
 of the scatter is noise; the array's mismatch is in the cdac_dnl row. The model follows the
 transistors' VREF charge to 0.07 to 0.40 % on the step sequence (row model_charge_agreement).
 
-The whole macro on the RLSB-first steps draws 0.50 uW on AVDD and VREF and 5.62 uW on DVDD
-at tt, 6.1 uW in all. That is above the 2.5 uW that the specification means the macro to draw;
+The whole macro on the RLSB-first steps draws 0.50 uW on AVDD and VREF and 2.92 uW on DVDD
+at tt, 3.43 uW in all. That is above the 2.5 uW that the specification means the macro to draw;
 the specification's row (AVDD plus VREF) is met, and the logic is over its 1.0 uW budget
-(doc/notes/logic-power.md). In power-down the logic keeps its clock tree running while CLK
-runs (2.23 uW); a host should stop CLK in power-down. The macro's area is not given: only the CDAC array and the logic
-are drawn; the switches, comparator, divider, drivers and the top-level floorplan are not.
+(doc/notes/logic-power.md). The figure of merit takes ENOB from the model at tt (9.84 bit) and
+fs = 62.5 kS/s. In power-down the root clock gate closes, and with CLK running the logic draws
+32 nA at tt; at ff_hot its leakage of 249 nA dominates, so the tied pin draws about 307 nA
+against the specification's 100 nA (doc/notes/logic-pd-leakage.md). The step bench runs at tt
+only, and the logic's power-down current at ss_cold was not run; the ff_hot DVDD figures are
+the routed netlist on transistors, the tt ones OpenSTA's. The macro's area is not given: only
+the CDAC array and the logic are drawn; the switches, comparator, divider, drivers and the
+top-level floorplan are not.
 
 ## Integration notes
 
@@ -108,7 +117,7 @@ are drawn; the switches, comparator, divider, drivers and the top-level floorpla
   `make met5-cost`). The array's GDS carries the keep-out as the met5 fill block and its LEF
   as a met5 obstruction.
 - Tie DVDD to AVDD; the AVDD pin then carries the logic's current as well.
-- Stop CLK in power-down: the logic's clock tree keeps running while CLK runs.
+- In power-down only the logic's root clock gate sees CLK (32 nA at tt); stopping CLK saves that, not the leakage.
 - Drive INP and INN from at most 1 kohm, the source impedance of the conversion benches.
 
 ## Power against operating code

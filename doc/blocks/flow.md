@@ -49,22 +49,26 @@ edge of `sample` on. The power figure can be taken from another bench's VCD by s
 by net and register names, which leaves the nets that synthesis renamed at the default
 activity.
 
-## Clock gates
+## Clock gates and the ripple counter
 
 `rtl/clock_gate.sv` is a latch, open while CLK is low, and an AND with CLK. The kit's
 integrated clock gate `sky130_fd_sc_hd__dlclkp` is the same circuit in one cell, and its
 Liberty view carries the enable's setup and hold arcs against the rising edge. For synthesis
-`flow/clock_gate.sv`, a module of the same name and ports around `dlclkp_1`, takes the place
-of the RTL gate in the file list. Left to itself the stock flow would map the latch to
-`dlxtn_1` and the AND to a plain gate, and the gating check would depend on the timer
-inferring it.
+`flow/clock_gate.sv`, a module of the same name and ports around `dlclkp_1`, or `dlclkp_2`
+where the RTL sets `Drive` to 2 (the search gate), takes the place of the RTL gate in the file
+list. Left to itself the stock flow would map the latch to `dlxtn_1` and the AND to a plain
+gate, and the gating check would depend on the timer inferring it.
 
-No generated clock is needed. OpenSTA propagates `clk` through the cell's CLK to GCLK arc, so
-the registers of the gated banks are timed on `clk`, with the gates and the trees in front of
-them in their latency. Each GATE pin is a clock gating check end point of `clk`,
-timed at both corners with the same derate and uncertainty as the registers. CTS treats each
-gate as a sink of the clock in front of it (`clk` for the edge and search gates, the edge
-gate's clock for the wake and result gates) and builds a tree behind each.
+OpenSTA propagates `clk` through each gate's CLK to GCLK arc, so the registers of the gated
+banks are timed on `clk`, with the gates in front of them in their latency, and each GATE pin
+is a clock gating check end point. The frame counter's flip-flops are `flow/frame_flop.sv`,
+the kit's `dfrbp_1` under a fixed name, in place of `rtl/frame_flop.sv`. Each ripple bit is
+clocked by the Q_N of the bit below, and the SDC makes each such Q_N a generated clock of the
+clk port divided by 2, 4, 8 and 16. The Q outputs carry the counter's value to the logic as
+data.
+
+CTS is given the clk port's net alone, whose one sink is the root gate, so no net behind a
+gate gets a tree. Every one of them has at most 19 sinks.
 
 ## Flow settings
 
@@ -77,10 +81,12 @@ gate's clock for the wake and result gates) and builds a tree behind each.
 | Typical (power only) | sky130_fd_sc_hd__tt_025C_1v80 | |
 | Derate | `set_timing_derate -early 0.95 -late 1.05` in the SDC | ORFS has no setting for sky130hd, and write_sdc keeps the derate for every stage |
 | HOLD_SLACK_MARGIN | 0.1 ns | |
-| CORE_UTILIZATION, CORE_ASPECT_RATIO, CORE_MARGIN | 30 %, 1, 2 um | |
+| CORE_UTILIZATION, CORE_ASPECT_RATIO, CORE_MARGIN | 30 %, 1, 2 um | 50 % and density 0.65 drew more (3.49 uW on the steps) and routed in 12 min |
 | PLACE_DENSITY | 0.45 | |
+| GPL_TIMING_DRIVEN | 0 | see below |
 | CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, _DETAIL_PLACEMENT | 1, 1 | see below |
-| CTS_ARGS | `-sink_clustering_enable -repair_clock_nets -dont_use_dummy_load -no_insertion_delay`, buffers clkbuf_1, _2, _4 | see below |
+| CTS_ARGS | `-clk_nets clk -dont_use_dummy_load -no_insertion_delay`, buffers clkbuf_1, _2, _4 | see below |
+| DONT_USE_CELLS | the platform's, and buf_4 to buf_16, clkbuf_8, clkbuf_16, inv_4 to inv_16 | see below |
 | NUM_CORES | 2 | |
 
 A first setting (40 % utilisation, density 0.55, no cell padding, the default ABC script)
@@ -88,12 +94,19 @@ left the detailed router about 1400 violations after its first pass, mostly met1
 the cell pins, and the run took eight minutes. With the settings above the first pass on the
 gated RTL leaves 496, the fourth reaches zero, and antenna repair costs two more passes.
 
-With ORFS's default CTS settings the tree was built of clkbuf_16, with dummy loads, and the
-branch of `clk` to the ungated registers was delayed by a chain of buffers to match the
-latency behind the clock gates. That tree drew 8.3 of 13.3 uW at typical (both modes). Small
-buffers, no dummy loads and no delay buffers (`-no_insertion_delay` makes the gates plain
-sinks of `clk`) bring the clock group to 1.9 uW. The skew this leaves between the gated and
-ungated banks is fixed by hold repair, which 2 MHz allows.
+With ORFS's default CTS settings the tree of the earlier RTL was built of clkbuf_16, with
+dummy loads, and drew 8.3 of 13.3 uW at typical (both modes); small buffers without dummy
+loads or delay buffers brought its clock group to 1.9 uW. On this RTL those settings still
+built a clkbuf_4 tree behind each gate, 0.85 of 3.62 uW on the RLSB-first steps, although no
+gated net has more than 19 sinks. With CTS limited to the clk port's net the clock group went
+from 1.14 to 0.55 uW. The skew this leaves between gate levels is fixed by hold repair, which
+2 MHz allows, and the gate of the largest net is a `dlclkp_2` for its slew
+(`doc/notes/logic-search-clock-slew.md`).
+
+Timing-driven global placement buffered nets that switch on every trial, and the resizer's
+buffers of drive 4 and more sat on the same nets: 0.24 uW of placement buffers in a run with
+small buffers only. Without either, the RLSB-first steps went from 2.96 to 2.85 uW in the
+working-copy runs of `doc/notes/logic-power.md`.
 
 The kit's OpenRCX rules hold one process corner, so the same nominal SPEF is read at every
 corner. Resistance and capacitance corners of the wiring are therefore not covered, which
@@ -129,79 +142,64 @@ that drives them from another clock needs a synchroniser in front of the macro.
 
 ## Results
 
-All figures are from `flow/run_flow.sh` on the tree of the commit that added the power-down
-activity run (`SIGNOFF_DIR=... NUM_CORES=2 flow/run_flow.sh`), on the gated RTL
-(`rtl/clock_gate.sv rtl/rlsb_encode.sv rtl/rlsb_decode.sv rtl/sar_logic.sv`, with
-`flow/clock_gate.sv` in place of the first); the RTL and flow settings are those of commit
-c7f2335, whose own run gave the same figures. It took 5 min 10 s wall time on two cores. The
-figures before are from a run at commit 0b629a5.
+All figures are from `flow/run_flow.sh build/flow_final` (`NUM_CORES=2`) on the tree of commit
+3035aa2. The ORFS flow took 159 s; activity and figures took 3 s more. The figures before are
+from the run at commit c7f2335, on the RTL with bounds and four clock gates.
 
-| Figure | Value | Before (0b629a5) | Note |
+| Figure | Value | Before (c7f2335) | Note |
 |---|---|---|---|
 | flow.route_violations | 0 | 0 | after the last detailed-route pass, equal to the router's report |
-| flow.setup_slack_ns | 47.026 | 47.089 | slow, pd to the `sample` register |
-| flow.hold_slack_ns | 0.097 | 0.215 | fast, decisions[4] to cycles[4] |
-| flow.power_uw | 6.440 | 6.926 | typical, both modes |
-| flow.power_rlsb_first_uw | 5.615 | 6.090 | typical, RLSB-first alone |
-| flow.power_msb_first_uw | 7.249 | 7.747 | typical, MSB-first alone |
-| flow.power_pd_uw | 2.231 | | typical, PD high with CLK running and START high, after one conversion |
-| flow.cells | 1665 | 1646 | logic cells, without taps and fill |
-| flow.area_um2 | 33364.5 | 33616.0 | core, 183.08 um x 182.24 um |
+| flow.setup_slack_ns | 42.361 | 47.026 | slow, rst_n to the `sample` register (recovery) |
+| flow.hold_slack_ns | 0.141 | 0.097 | slow |
+| flow.power_uw | 3.401 | 6.440 | typical, both modes |
+| flow.power_rlsb_first_uw | 2.923 | 5.615 | typical, RLSB-first alone |
+| flow.power_msb_first_uw | 3.894 | 7.249 | typical, MSB-first alone |
+| flow.power_pd_uw | 0.0576 | 2.231 | typical, PD high with CLK running and START high, after one conversion |
+| flow.pd_current_na | 32.03 | 1239.5 | the same at 1.8 V |
+| flow.cells | 1258 | 1665 | logic cells, without taps and fill |
+| flow.area_um2 | 24248.3 | 33364.5 | core, 156.40 um x 155.04 um |
 
-The logic cells cover 11243 um2, 33.7 % of the core. There are 103 flip-flops (81 dfrtp_1,
-21 dfstp_1 and the falling-edge dfrtn_1 of `sample`), 4 clock gates (dlclkp_1), 21 clock
-buffers (clkbuf_4) and no slew or capacitance violation. The worst hold path runs from the
-search bank to the result bank, whose clock now passes two gates. Enable slack of the clock
-gates, as the script prints it:
+The logic cells cover 8277 um2, 34.1 % of the core. There are 68 flip-flops (51 dfrtp_1,
+11 dfstp_1, the five dfrbp_1 of the frame counter and the falling-edge dfrtn_1 of `sample`)
+and 7 clock gates (six dlclkp_1 and the search gate's dlclkp_2), 35 hold delay cells, 43 port
+buffers and no slew or capacitance violation. Enable slack of the clock gates, as the script
+prints it:
 
 | Gate | Setup slow (ns) | Hold fast (ns) |
 |---|---|---|
-| edge_gate | 77.741 | 0.425 |
-| result_gate | 78.411 | 0.561 |
-| search_gate | 293.445 | 0.993 |
-| wake_gate | 294.361 | 0.468 |
+| root_gate | 290.604 | 0.660 |
+| control_gate | 76.513 | 0.509 |
+| search_gate | 292.320 | 0.859 |
+| wake_gate | 290.157 | 0.562 |
+| result_gate | 77.432 | 0.831 |
+| high_gate | 76.984 | 0.746 |
+| low_gate | 77.073 | 0.692 |
 
-The worst enable setup paths run from `decision` through the search logic to the frame edge
-and result enables, which must settle before the rising edge closes the gate's latch.
-
-Slack by group at commit 0b629a5, worst path of each, with the derate. This table comes from a
-separate OpenROAD session on that run's database (`find_timing_paths` with `-from` and `-to`
-on each group), which is not part of the script, and was not repeated for c7f2335:
-
-| Paths | Setup slow (ns) | Setup fast (ns) | Hold slow (ns) | Hold fast (ns) |
-|---|---|---|---|---|
-| decision to registers | 80.125 | 94.363 | 248.683 | 249.617 |
-| host pins to registers | 47.089 | 48.804 | 0.607 | 0.243 |
-| rst_n to resets (recovery, removal) | 47.791 | 48.871 | 1.098 | 0.613 |
-| clock gate enables | 80.308 | 94.440 | 1.754 | 0.604 |
-| register to register | 247.829 | 249.189 | 0.735 | 0.215 |
-| to dac, comp_en, vcm_fast | 94.227 | 97.987 | 103.068 | 100.909 |
-| to sample | 96.658 | 98.498 | 252.316 | 250.806 |
-| to code, valid, cycles | 245.618 | 248.300 | 2.434 | 0.695 |
+The worst enable setup paths run from `decision` through the search logic to the enables that
+depend on the search's end, which must settle before the rising edge closes the gate's latch.
+The slack-by-group table of the earlier RTL was not repeated on this one.
 
 Power at typical (tt, 1.8 V, 25 C) from `report_power`:
 
-| Group | Both modes (uW) | RLSB-first (uW) | MSB-first (uW) |
-|---|---|---|---|
-| Sequential | 2.22 | 1.73 | 2.71 |
-| Combinational | 2.52 | 2.47 | 2.56 |
-| Clock | 1.69 | 1.41 | 1.97 |
-| Total | 6.44 | 5.62 | 7.25 |
+| Group | Both modes (uW) | RLSB-first (uW) | MSB-first (uW) | Power-down (uW) |
+|---|---|---|---|---|
+| Sequential | 1.17 | 0.90 | 1.44 | 0.0008 |
+| Combinational | 1.57 | 1.47 | 1.69 | 0.0032 |
+| Clock | 0.66 | 0.55 | 0.77 | 0.0536 |
+| Total | 3.40 | 2.92 | 3.89 | 0.0576 |
 
-MSB-first draws more because each of its conversions takes ten trials, so the search bank is
+MSB-first draws more because each of its conversions takes ten trials, so the search banks are
 clocked for more cycles than in RLSB-first mode on these small steps.
 
-The logic's budget on DVDD is 1.0 uW. It is not met: the gated logic draws 6.4 uW in both
-modes and 5.6 uW in RLSB-first mode alone, against 18.2 uW for the ungated RTL (commit
-ae37b43). The search logic and the search bank take 3.6 uW of the 5.6 uW. Where the rest goes,
-the three attempts and why the budget is out of reach on sky130_fd_sc_hd at 1.8 V are in
+The logic's budget on DVDD is 1.0 uW. It is not met: the logic draws 2.92 uW in RLSB-first mode,
+against 5.62 uW for the RTL with bounds and 18.2 uW for the ungated RTL (commit ae37b43). The
+energy budget of `doc/blocks/logic.md` puts 14 pJ of the 16 pJ a conversion into what runs on
+every edge; where the rest goes, the attempts and why the budget is out of reach are in
 `doc/notes/logic-power.md`.
 
-In power-down with CLK running the logic still draws 2.23 uW: 1.50 uW in the clock group
-(tree and gates) and 0.73 uW in the flip-flops on the clocks that keep running, with no
-combinational switching. The frame edge gate is open in PD. A host that stops
-CLK in power-down leaves only leakage, about 6 nW in the leakage column of report_power at
-typical.
+In power-down with CLK running the root gate alone switches: 53.6 nW of its clock pin and
+4.1 nW of leakage at typical, 32.0 nA at 1.8 V against the row's 50 nA. With CLK stopped only
+the leakage is left, 4.1 nW at typical in the Liberty.
 
 ## What was not run
 

@@ -1,30 +1,84 @@
 # Conversion logic
 
-The conversion logic is `rtl/sar_logic.sv` with the Encode and Decode slices in `rtl/rlsb_encode.sv` and `rtl/rlsb_decode.sv`. It runs the 32-cycle frame, takes the range decision at S0, runs the RLSB-first or MSB-first search and posts CODE, CYCLES and VALID. In ngspice the same RTL runs in d_cosim through `rtl/sar_cosim.sv`. This document covers the clock gating of its registers and the three Icarus benches around it.
+The conversion logic is `rtl/sar_logic.sv` with the Encode and Decode slices in `rtl/rlsb_encode.sv` and `rtl/rlsb_decode.sv`, the clock gate in `rtl/clock_gate.sv` and the frame counter's flip-flop in `rtl/frame_flop.sv`. It runs the 32-cycle frame, takes the range decision at S0, runs the RLSB-first or MSB-first search and posts CODE, CYCLES and VALID. In ngspice the same RTL runs in d_cosim through `rtl/sar_cosim.sv`. This document covers the search state, the clocking, the energy budget and the benches around the logic.
 
-## Clock gating
+## Search state
 
-The registers are split into five banks. Only the frame bank is clocked on every edge. The other four get their clock through `rtl/clock_gate.sv`, a latch that is transparent while CLK is low followed by an AND with CLK. The enable is held for the whole high phase, so the gated clock cannot glitch. Yosys's generic `synth` followed by `dfflibmap` and `abc` with the typical sky130_fd_sc_hd Liberty maps each latch to `sky130_fd_sc_hd__dlxtn_1`, and the kit's `sky130_fd_sc_hd__dlclkp` cell would do the same job if the flow prefers it.
+The search holds no bounds. Its state is the DAC register itself (the split halves of bits 9 to 1, the LSB and DIR), a bit position, the phase and four flags (upward, the range decision, whether the bit under trial moved from 1/2, and comp_en). Every decision so far leaves an interval of codes, and the trial sequence needs it in three places only, each of which follows from the DAC register:
 
-Each enable is true on every edge where a register of its bank can change, so the gated logic behaves exactly as the ungated logic did. The frame edge enable covers the wake and result enables, so the wake and result gates take the frame edge clock, not CLK, and their own clock pins rest for most of a frame. A gated register still sees exactly the edges its own enable selects. Three invariants keep the enables short. Whenever the phase is IDLE the DAC is parked at S0 with comp_en low (reset, PD and the end of every search leave it so), which means a PD edge outside a search has nothing to change in the search bank. vcm_fast is low whenever wake_count is 0 or 20, so the wake bank only needs clocking while it counts or while PD has not yet cleared it. wake_count is 20 inside a frame, because a frame starts only at 20 and PD clears both, so the wake enable can only be true outside a frame, in PD or in reset, where the frame edge enable is true too.
+- While the search steps LSB-first toward the MSB, one end of the interval is the last threshold passed, which is the DAC's own value, and the other is the end of the range half.
+- A trial against the search direction, or a candidate bit beyond the range, leaves the block below the candidate bit: 2^k codes, or 2^(k-1) when the bit moved from 1/2. The conventional search of that block is then a plain SAR on the two-state bits below the bit. Each of its trials sets the decided bit to the decision and moves the bit below it, and no trial in it has a known answer.
+- The result is the DAC's value on the last decision edge with bit 0 replaced by the last decision, or the DAC's value when a DIR trial or a trial of one code ends the search, or the range's end when a candidate runs into it.
 
-| Bank | Registers | Flip-flops | Clocked on |
-|---|---|---|---|
-| frame | frame_cycle; sample on the falling edge | 6 | every edge |
-| frame edge | in_frame, sample_request, valid | 3 | reset, PD, outside frames, the edges of cycles 2 and 31, the last edge of a search and the edge after it |
-| wake (behind the frame edge gate) | wake_count, vcm_fast | 6 | reset, the 20 edges after PD falls or reset, the first PD edge |
-| search | phase, state_a, state_b, state_lsb, dir, upward, boundary, lo, hi, decisions, comp_en | 54 | reset, the range edge of cycle 3 and every search edge |
-| result (behind the frame edge gate) | code, previous, cycles, overrun | 26 | reset, the last edge of a search, the first PD edge with a previous code other than 512 |
+The skips of the earlier RTL (DIR = 1 when the start is at the top of its range, DIR = 0 when the start is at its floor) are equality tests on the previous code, which holds still during a search. In MSB-first mode every trial sets one bit to its decision and leaves the halves below it. CYCLES is the count of decisions of the search, held in the search control bank. That count also ends a search on its 28th decision, which is the frame's last edge. No search comes near it: the range decision, two DIR trials, at most ten steps toward the MSB and a block of at most nine bits make 22, and the benches saw at most 18.
 
-The result and frame edge enables depend on the comparator decision through search_done. The decision arrives after the falling edge and settles while the latch is open, which is the same path that the search registers already take.
+That this gives the same pins as the RTL with bounds is shown by the comparison below, not by a proof: random decisions in Icarus, Verilator and d_cosim, every previous code to every input in `make search-exhaustive`, and the comparator offset and noise runs of `make rtl-tests`.
 
-Every enable is also true while RST_N is low. In hardware this isn't needed because the reset is asynchronous. However, the whole-circuit benches hold RST_N low from time zero, and Verilator then sees no falling reset edge, so in d_cosim the registers are reset by clock edges only. Without this term, the gated banks would start from Verilator's zero state instead of S0. The d_cosim comparison below showed this hazard before the term was added.
+## Clocking
 
-Clocking during a frame, with N bit-cycles a conversion, is 6 x 32 + 3 x 4 + 54 x (N + 1) + 26 flip-flop clock events a frame, against 95 x 32 = 3040 ungated. With the five or so decisions that a +/-3 LSB step takes, that comes to about 550 events, or 18%. This is arithmetic from the register counts and not a power measurement. The logic's power is measured by the flow's report_power with the step sequence's activity. The budget's ripple frame counter was not built. The frame counter is a synchronous 5-bit counter on the free-running clock, because a ripple counter would make each bit a generated clock for OpenSTA and its clear on PD would need an asynchronous path.
+CLK drives one cell, the root clock gate. Behind it sit the frame counter's bit 0, the falling-edge register of `sample`, and the control and search gates. Each further gate sits behind one of those. A gate is the kit's latch clock gate (`rtl/clock_gate.sv`, a latch open while its clock is low and an AND; `flow/clock_gate.sv` maps it to `sky130_fd_sc_hd__dlclkp`), and its enable is true on every edge where one of its registers can change.
 
-## Equivalence with the ungated logic
+| Gate | Clock | Enabled on | Registers | Flip-flops |
+|---|---|---|---|---|
+| root | CLK | every edge, except in power-down once the banks are parked | frame counter bit 0, sample | 2 |
+| control | root | reset, PD and the edge after it, outside frames, cycles 2 and 31, the last edge of a search and the edge after it | in_frame, sample_request, valid, powered_down | 4 |
+| wake (behind control) | control | reset, the 20 edges after PD falls or reset, the first PD edge | wake_count, vcm_fast | 6 |
+| result (behind control) | control | reset, the last edge of a search, the first PD edge with a previous code other than 512 | code, cycles, previous_mid | 16 |
+| search | root | reset, the range edge of cycle 3 and every search edge | phase, dir, upward, range_high, from_half, position, decisions, comp_en | 17 |
+| high (behind search) | search | reset, edges that change DAC bits 9 to 5 | bits 9 to 5 of the DAC | 10 |
+| low (behind search) | search | reset, edges that change DAC bits 4 to 1 or the LSB | bits 4 to 1 and the LSB of the DAC | 9 |
 
-`tests/logic/run_equivalence.sh` (`make logic-equivalence`) compares the gated RTL with the ungated RTL of revision 4571811, the last one before the gating. That copy is extracted with `git show`, and its modules are renamed inside the build folder. Three comparisons are run:
+The frame counter ripples. Bit 0 toggles on the root clock inside a frame, and each further bit is a flip-flop clocked by the inverted output of the bit below it (`rtl/frame_flop.sv`; in the flow the kit's `dfrbp_1`, whose Q_N drives the next clock pin and nothing else). Outside a frame the counter reads 0. PD clears bit 0 through its data input and the ripple bits through their asynchronous clear, which is the `powered_down` register, so the clear starts on the first PD edge and ends on the first edge after PD falls. In the SDC each ripple bit is a generated clock of half the rate of the one before.
+
+In power-down the root gate closes one edge after PD rises, once every bank has parked, and it opens on the first edge after PD falls: its enable is `!pd || !powered_down`, latched while CLK is low. Nothing but the root gate then sees CLK. `previous_mid` stands for the previous code 512 after reset and power-down, so the result bank holds one code register instead of two.
+
+Every enable is also true while RST_N is low. In hardware this isn't needed because the reset is asynchronous. However, the whole-circuit benches hold RST_N low from time zero, and Verilator then sees no falling reset edge, so in d_cosim the registers are reset by clock edges only.
+
+The search gate is a `dlclkp_2`: its clock, with no tree behind it, drives 17 flip-flops and two gates, and a `dlclkp_1` left it at 1.62 ns of slew at ss against the Liberty's 1.5 ns in one flow run. The other gates are `dlclkp_1`.
+
+## Energy budget
+
+The budget is 16 pJ a conversion, 1.0 uW at 62.5 kS/s, one 32-cycle frame a conversion. The table is `make logic-budget`: `flow/energy_budget.py` takes each part's energy per event from the tt_025C_1v80 Liberty (a clock pin's internal energy for a full cycle plus its own capacitance, or an output's mean internal energy plus half its load times V squared), and the events per frame on the RLSB-first step sequence come from `flow/tb_events.sv`, the flow's activity bench on the RTL with counters on each gated clock and register bank (`flow/energy_budget.csv`). Loads are the Liberty's pin capacitances plus an estimate of the wire. The search logic is an allowance of 100 node transitions a trial, not a count.
+
+| part | cell and pin | kind | events per frame | fJ per event | pJ per frame |
+|---|---|---|---:|---:|---:|
+| clock pin and root gate | dlclkp_1 CLK | clock | 32 | 40.226 | 1.2872 |
+| root clock net (4 sinks) | dlclkp_1 GCLK | toggle | 64 | 50.376 | 3.2241 |
+| frame counter bit 0 clock | dfrbp_1 CLK | clock | 32 | 46.415 | 1.4853 |
+| frame counter bit 0 Q | dfrbp_1 CLK->Q | toggle | 32 | 26.046 | 0.8335 |
+| frame counter bit 0 Q_N | dfrbp_1 CLK->Q_N | toggle | 32 | 7.855 | 0.2514 |
+| ripple bits clock | dfrbp_1 CLK | clock | 30 | 46.279 | 1.3884 |
+| ripple bits Q | dfrbp_1 CLK->Q | toggle | 30 | 19.214 | 0.5764 |
+| ripple bits Q_N | dfrbp_1 CLK->Q_N | toggle | 30 | 7.930 | 0.2379 |
+| counter next state and frame decode | nand2_1 A->Y | toggle | 96 | 9.091 | 0.8728 |
+| sample register clock | dfrtn_1 CLK_N | clock | 32 | 46.523 | 1.4887 |
+| sample output | dfrtn_1 CLK_N->Q | toggle | 2 | 53.034 | 0.1061 |
+| control gate clock pin | dlclkp_1 CLK | clock | 32 | 39.255 | 1.2561 |
+| control clock net | dlclkp_1 GCLK | toggle | 8 | 41.843 | 0.3347 |
+| control bank clock | dfrtp_1 CLK | clock | 16 | 46.405 | 0.7425 |
+| control bank outputs | dfrtp_1 CLK->Q | toggle | 4 | 31.372 | 0.1255 |
+| wake and result gate clock pins | dlclkp_1 CLK | clock | 8 | 39.255 | 0.3140 |
+| result clock net | dlclkp_1 GCLK | toggle | 2 | 74.076 | 0.1482 |
+| result bank clock | dfrtp_1 CLK | clock | 16 | 46.405 | 0.7425 |
+| result bank outputs | dfrtp_1 CLK->Q | toggle | 7.78 | 59.375 | 0.4619 |
+| search gate clock pin | dlclkp_2 CLK | clock | 32 | 39.247 | 1.2559 |
+| search clock net (19 sinks) | dlclkp_2 GCLK | toggle | 10.22 | 103.708 | 1.0599 |
+| search control bank clock | dfrtp_1 CLK | clock | 86.9 | 46.533 | 4.0437 |
+| search control bank outputs | dfrtp_1 CLK->Q | toggle | 20.56 | 31.219 | 0.6419 |
+| DAC gate clock pins | dlclkp_1 CLK | clock | 10.22 | 39.376 | 0.4024 |
+| DAC clock nets | dlclkp_1 GCLK | toggle | 7.78 | 49.780 | 0.3873 |
+| DAC register clock | dfrtp_1 CLK | clock | 35 | 46.533 | 1.6287 |
+| DAC lines | dfrtp_1 CLK->Q | toggle | 6.44 | 51.028 | 0.3286 |
+| search logic (100 transitions a trial) | nand2_1 A->Y | toggle | 411 | 9.091 | 3.7365 |
+| total | | | | | 29.3620 |
+
+Average power at 62.5 kS/s: 1.84 uW.
+
+The parts that run on every edge, whatever the search does, come to 14.3 pJ: the root gate and its net 4.5 pJ, the frame counter and its decode 5.6 pJ, the `sample` register 1.6 pJ, and the clock pins of the control and search gates 2.5 pJ. That is 89 % of the 16 pJ before a single trial. A search of 4.1 decisions on these steps (5.1 search edges a frame) then clocks the 17 flip-flops of the search control bank and the DAC bank it touches, 8.5 pJ with their clock nets, the control and result banks take 2.9 pJ, and the budget is spent twice over with the search logic at 100 transitions a trial. The flow measures 2.92 uW, 46.8 pJ a frame (`doc/blocks/flow.md`); the difference is in the search logic, which makes about 1100 transitions a frame in the gate-level run instead of 411, and in hold and port buffers. `doc/notes/logic-power.md` compares the flow's split with this table for each attempt.
+
+## Equivalence with the earlier RTL
+
+`tests/logic/run_equivalence.sh` (`make logic-equivalence`) compares the RTL with the RTL of revision 4571811, the last one with bounds and without clock gating. That copy is extracted with `git show`, and its modules are renamed inside the build folder. Three comparisons are run:
 
 - `tests/logic/tb_equivalence.sv` drives both designs with the same random inputs (decision changes at random times in either half of the cycle, PD, RST_N and START at random points within a cycle, MSB_FIRST now and then) and compares all 39 output bits every 5 ns, never on an edge. This runs in Icarus and in Verilator.
 - d_cosim: both designs are built as d_cosim libraries by their own `scripts/build_cosim.sh`, and each runs alone in ngspice for 2000 cycles of fixed inputs (two resets, PD pulses at varying points of the frame, a mode change, and a decision made from three unrelated square waves). Every output event is written to a VCD and the two files are compared as text. The two libraries can't share one ngspice run, because two d_cosim instances in one netlist crashed ngspice 45 here.
@@ -35,9 +89,9 @@ Clocking during a frame, with N bit-cycles a conversion, is 6 x 32 + 3 x 4 + 54 
 | Verilator | 20000 | 2187477 compares | 0 | 537 | 564 |
 | d_cosim in ngspice | 2000 | 9756 event times | 0 differing lines | 45 | 51 |
 
-In the random runs, 26 of the 94 PD pulses came in the middle of a search, and there were 4 resets. `tests/logic/run_equivalence.sh build/logic` took 52 s in all.
+In the random runs, 26 of the 94 PD pulses came in the middle of a search, and there were 4 resets. `tests/logic/run_equivalence.sh build/logic` took 45 s in all. The Verilator bench of that run was also run by hand for 300000 cycles with the seeds 7, 99 and 12345: 0 mismatches in 33106955, 33249616 and 33093682 compares, over 8320, 8282 and 8313 conversions with 311, 314 and 323 PD pulses in a search.
 
-The comparison fails when the enables are wrong. With the range term removed from the search enable there were 2175032 mismatches in Icarus, and with the PD term removed from the result enable there were 79700. With the reset term removed from the search enable, the d_cosim VCDs differed in 24 lines. These variants were made by hand in a scratch copy and are not kept as faults. `make cosim` and `make rtl-tests` pass on the gated RTL with the same counts as before (273974 conversions and at most 18 bit-cycles for each of the three comparator settings).
+The d_cosim comparison caught one fault of this design while it was written: CYCLES, then held as a frame cycle less 3, read 29 before the first clock edge (`doc/notes/logic-cycles-before-reset.md`). `make rtl-tests` passes with the same counts as before (273974 conversions and at most 18 bit-cycles for each of the three comparator settings), and `make search-exhaustive` gives 2184246 conversions with 0 code errors, 0 cycle errors and 0 known trials taken.
 
 ## Logic bench
 
@@ -57,7 +111,7 @@ Every input sits at the centre of its ideal code, with the pins at 0.9 V +/- vdi
 
 The code sweep is run in each mode. It converts every eighth code (0, 8 to 1016) as the previous code, followed by each target that differs from it by 1, 2, 3, 4, 5, 8, 9, 16, 17, 32, 33, 64, 65, 128, 255, 256 or 511 codes either way, and by the codes 0, 1, 255, 256, 511, 512, 513, 767, 768, 1022 and 1023. Saturation is then tested from 0, 1, 1022 and 1023 to inputs at the centres of codes -1, -20, 1024 and 1043, that is +/-(FS + 1 LSB) and +/-(FS + 20 LSB). Every conversion of the sweep is checked, the returns to the previous code included. The bench also checks that CYCLES equals the number of comparator firings that it saw.
 
-On the model from the model branch (`NEVE_SAR_MODEL_DIR=/work/wt-model/model tests/logic/run_logic.sh build/logic`, 94 s on one core) the bench printed:
+On this RTL (`make logic-bench`, 72 s on one core) the bench printed:
 
 | Figure | Value |
 |---|---|
@@ -80,7 +134,7 @@ That run made 21386 conversions and 232128 decisions, with at most 18 bit-cycles
 | reset.unknown_outputs | output bits (dac, sample, comp_en, vcm_fast, code, valid, cycles) found X or Z at any check | 0 |
 | reset.power_down_errors | checks under PD that are not parked at S0, wake errors, and wrong codes | 0 |
 
-These figures come from `tests/logic/run_reset.sh build/logic`, which took 2.5 s. With the reset of `code` removed in a scratch copy the test printed ten unknown bits, and with comp_en left set in PD it printed 35 power-down errors.
+These figures come from `tests/logic/run_reset.sh build/logic`, which took 1 s (36080 checks, 7 conversions). On the earlier RTL, with the reset of `code` removed in a scratch copy, the test printed ten unknown bits, and with comp_en left set in PD it printed 35 power-down errors; these variants were not repeated on this RTL.
 
 ## Planted fault
 

@@ -1,84 +1,75 @@
 # Logic: DVDD power above the 1.0 uW budget
 
-The conversion logic (`sar_logic` with its clock gates, encoder and decoder) has a budget of
-1.0 uW on DVDD at 1.8 V, 2 MHz and 62.5 kS/s. Through `flow/run_flow.sh` it drew 6.09 uW in
-RLSB-first mode and 6.93 uW in both modes (commit 0b629a5). After the changes below it draws
-5.62 uW and 6.44 uW. The budget is not met.
+The conversion logic has a budget of 1.0 uW on DVDD at 1.8 V, 2 MHz and 62.5 kS/s, 16 pJ a
+conversion. The RTL with bounds drew 5.62 uW on the RLSB-first steps and 2.23 uW in power-down
+with CLK running (flow run at c7f2335). The logic now holds its search state in the DAC
+register, has one root clock gate and a ripple frame counter, and draws 2.92 uW on the steps
+and 57.6 nW (32.0 nA) in power-down with CLK running (flow run at 3035aa2, `doc/blocks/flow.md`).
+The 1.0 uW budget is not met.
 
 ## Where the power goes
 
-The split comes from `report_power -instances` at typical on the routed netlist with the
-RLSB-first activity. Each flip-flop is assigned to its bank by the clock net it sits on, and
-each combinational cell to the banks its output cone reaches in the netlist. The before column
-is a run of `flow/run_flow.sh` at commit 0b629a5, the after column a run at commit c7f2335.
+Flow run at 3035aa2, RLSB-first steps, `report_power` per instance at typical with the
+gate-level activity; each flip-flop assigned to its bank by name, each gate by itself. The
+budget column is the table of `doc/blocks/logic.md` (`make logic-budget`) in uW.
 
-| Part | Before (uW) | After (uW) |
-|---|---|---|
-| Search logic: next state and bounds, into the search and result banks | 1.62 | 1.58 |
-| Buffers in the search logic (placement and hold repair) | 0.46 | 0.48 |
-| Decode into CODE, used by the result bank only | 0.12 | 0.10 |
-| Frame logic and gate enables | 0.22 | 0.23 |
-| Search bank flip-flops (63) | 0.97 | 0.96 |
-| Search clock gate and tree | 0.53 | 0.54 |
-| Frame bank flip-flops (9) | 0.88 | 0.67 |
-| Clock tree of `clk` (3 clkbuf_4) | 0.98 | 0.69 |
-| Frame edge gate and tree | - | 0.13 |
-| Result bank: flip-flops, gate and tree | 0.18 | 0.15 |
-| Wake gate | 0.05 | 0.01 |
-| Output port buffers (39) | 0.07 | 0.07 |
-| Total | 6.09 | 5.62 |
+| Part | Cells | Flow (uW) | Budget (uW) |
+|---|---|---|---|
+| Root gate and its net | 1 | 0.215 | 0.282 |
+| Frame counter flip-flops (decode in the logic row) | 5 | 0.326 | 0.299 |
+| `sample` register | 1 | 0.085 | 0.100 |
+| Control gate | 1 | 0.083 | 0.099 |
+| Control, wake and result banks with their gates | 28 | 0.139 | 0.158 |
+| Search gate and its net | 1 | 0.173 | 0.145 |
+| Search control bank | 17 | 0.267 | 0.293 |
+| DAC banks with their gates | 21 | 0.165 | 0.172 |
+| Logic: search, enables, frame decode, encoder | 1104 | 1.338 | 0.288 |
+| Hold delay cells and port buffers | 79 | 0.133 | 0 |
+| Total | | 2.924 | 1.835 |
 
-Nearly all the search logic toggles once per search cycle, about five times a frame on the
-step sequence, and the search bank is clocked on those cycles. Together they draw 3.6 of the
-5.6 uW. The rest is the clock that runs every cycle: the clock root, the frame counter, the
-falling-edge register of `sample` and the clock pins of the gates on `clk`.
+The clock and register parts agree with the budget to about 20 %. The logic does not: about
+1100 node transitions a frame in the gate-level run against the budget's 411 (100 a trial and
+the counter's decode). The whole search cone, the encoder of the previous code and the DAC
+enables switch about once a frame each, when the DAC loads the recoded start and when it
+returns to S0.
 
 ## Attempts
 
-| Attempt | Change | Both modes (uW) | RLSB-first (uW) | Run |
+Each attempt was run through `flow/run_flow.sh` on a working copy, and the figures are its
+RLSB-first `report_power` at typical. The sequential, combinational and clock groups are
+OpenSTA's.
+
+| Attempt | Change | Steps (uW) | Seq, comb, clock (uW) | Against the budget |
 |---|---|---|---|---|
-| 1 | Latch gates on the wake, search and result banks, ORFS default CTS | 13.3 | - | before commit 0b629a5; only the figure was kept |
-| 2 | CTS of clkbuf_1, _2 and _4, no dummy loads, no insertion delay | 6.93 | 6.09 | flow/run_flow.sh at commit 0b629a5 |
-| 3 | Frame edge gate, with the wake and result gates behind it | 6.44 | 5.62 | flow/run_flow.sh at commit c7f2335 |
+| 1 | Search in the DAC register without bounds, root clock gate, ripple counter, DAC in two gated groups, previous code as a flag on CODE; CTS as before | 3.62 | 0.77, 1.71, 1.14 | clkbuf_4 trees behind every gate, 0.85 uW the budget has not |
+| 2 | CTS on the clk port's net only; CYCLES from a decision count (hold cells off the counter) | 2.96 | 0.91, 1.48, 0.57 | clock group now near the budget; logic 1.2 uW over |
+| 3 | Small buffers only, no timing-driven placement buffering, frame-end limit from the decision count | 2.85 | 0.87, 1.45, 0.53 | buffers down to 0.16 uW; logic still 1.1 uW over |
+| committed | attempt 3 with the search gate as a `dlclkp_2` | 2.92 | 0.90, 1.47, 0.55 | as attempt 3, within the run-to-run spread of placement |
 
-In attempt 2 the default tree of clkbuf_16 with dummy loads and delay buffers drew 8.3 uW on
-its own, and the small-buffer tree brought the clock group to 1.9 uW.
+Attempt 2 without the decision count (CTS change alone) gave 3.04 uW, with 0.27 uW of hold
+delay cells on the counter's bit 0 and bit 1 (`logic-counter-hold-buffers.md`). Attempt 3's
+steps one at a time: small buffers 2.88 uW, then the frame-end limit 2.90 uW, then no
+timing-driven buffering 2.85 uW. Tried and not kept:
 
-In attempt 3, in_frame, sample_request and valid change only outside frames, at the hold and
-last cycles, at the end of a search and on the cycle after it. They move to a frame edge bank
-whose gate is enabled only then, or in PD or reset. That enable covers the wake and result
-enables, so those two gates are clocked from the frame edge clock and their clock pins rest for
-most of the frame. `clk` has five sinks instead of twelve. The frame bank's flip-flops went
-from 0.88 to 0.67 uW, the root from 0.98 to 0.69 uW and the wake and result gates from 0.11 to
-0.02 uW.
+- 50 % utilisation and density 0.65, on attempt 2: 3.49 uW, and the router took 12 minutes.
+- No port buffers (`DONT_BUFFER_PORTS`), on attempt 3: 2.85 uW with 21 slew and capacitance
+  violations.
 
-Two more changes were run in attempt 3 and not kept:
-
-- A gate on frame_cycle[4:1], enabled on a carry out of bit 0 (a flow run on a working copy
-  with the gate, not committed: 5.89 uW RLSB-first). The gate is enabled on every other cycle, and with the three-buffer tree that CTS
-  built behind it, it drew 0.32 uW. Against commit c7f2335 it saved 0.13 uW at the
-  frame bank's flip-flops and 0.06 uW at the clock root.
-- Placement without timing-driven buffering (`GPL_TIMING_DRIVEN = 0`) and without output port
-  buffers (`BUFFER_PORTS_ARGS = -inputs`), on top of that gate (a working-copy run, 5.77 uW). The
-  buffers dropped from 0.76 to 0.08 uW, but the logic grew from 1.88 to 2.43 uW as the resizer
-  upsized its cells instead, and the run left 4 slew and capacitance violations.
-
-Not tried: a single-level tree for `clk`. TritonCTS built a root and two branch buffers even
-for five sinks, and no CTS option was found that stops it at one buffer. Leaving `clk` out of
-CTS would have its port drive the sinks, which moves that power to the host and out of the
-figure. Not tried either: operand isolation of the CODE decode, which draws 0.1 uW, less than
-the AND gates on its inputs would cost.
+The attempts before this RTL (latch gates on three banks, small-buffer CTS, a frame edge gate
+with wake and result behind it) took the RTL with bounds from 13.3 to 5.62 uW; they are in the
+history of this note.
 
 ## Why the budget is out of reach
 
-At 1.0 uW and 62.5 kS/s a conversion may take 16 pJ. In the tt_025C_1v80 Liberty a dfrtp_1
-draws 16.3 fJ on the rising and 24.8 fJ on the falling edge of CLK when its output holds, and
-its 1.79 fF clock pin takes 5.8 fJ a cycle from the tree, about 47 fJ a cycle, or 94 nW at
-2 MHz. A dlclkp_1 takes about 40 fJ a cycle, or 79 nW. The search bank's 63 flip-flops
-in the routed netlist, clocked for about five cycles a conversion, take 63 x 47 fJ x 5 = 15 pJ, that is 0.93 uW, and
-the measured 0.96 uW agrees. Every cycle the frame counter and `sample` (6 x 94 nW) and the two
-gates on `clk` (2 x 79 nW) take another 0.72 uW before any clock buffer. The registers alone
-thus need 1.65 uW, and the search logic, measured at 2.2 uW, comes on top. The budget would
-need a search with far fewer registers and gates than this one has (lo and hi alone are 20
-flip-flops), or a lower DVDD. Power goes with the square of the supply, so about 0.76 V would
-be needed for the same cells. sky130_fd_sc_hd is not characterised that low.
+At 1.0 uW a conversion may take 16 pJ. What runs on every CLK edge takes 14.3 pJ of it in the
+budget table: the root gate's clock pin and its net (4.5 pJ; the net reaches the counter's
+bit 0, `sample` and two gates), the frame counter with its decode (5.6 pJ), `sample` (1.6 pJ)
+and the clock pins of the control and search gates (2.5 pJ). None of these can stop while a
+frame runs: the counter defines the frame, `sample` must see every falling edge to follow PD
+as the earlier RTL did, and a gate's latch must see every edge to open on the one it is needed.
+A dfrbp_1 takes 46 fJ a cycle on its clock pin alone, a dlclkp_1 39 fJ. The search then takes
+at least 8.5 pJ for its clock and registers on 4.1 decisions, before any logic. The budget
+would need the per-edge parts of a few flip-flops, for instance a frame counter and `sample`
+made of latches on one clock phase, or a lower DVDD: the energy goes with the square of the
+supply, and the 29 pJ of the budget table would need about 1.3 V. sky130_fd_sc_hd is
+characterised down to 1.28 V at ss only, and DVDD is tied to AVDD.

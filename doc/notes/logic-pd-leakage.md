@@ -1,0 +1,47 @@
+# Logic: power-down current at ff, 1.98 V and 70 C
+
+In power-down the root gate closes once the banks are parked, so with CLK running only its
+clock pin switches. At typical the flow gives 57.6 nW, 32.0 nA at 1.8 V (flow run at 3035aa2),
+against the row's 50 nA. At the fast and hot end the leakage takes over: the routed netlist on
+the kit's cell netlists with the SPEF's capacitances (`flow/spice_power.py build/flow_final
+pd_hot`, 201 s) drew 270.4 nA with CLK running and 249.2 nA with CLK stopped, against the row's
+60 nA. The RTL with bounds (1665 cells, 103 flip-flops) drew 1452.9 nA and 371.1 nA with the same
+script on its own routed netlist (flow run of the earlier tree in build/spice_dev).
+
+## Where the leakage is
+
+`flow/cell_leakage.sp` (ngspice operating point, ff, 1.98 V, 70 C) gives, in nA:
+
+| Cell, state | Leakage |
+|---|---|
+| dfrtp_1, D, Q and CLK low | 0.81 |
+| dfxtp_1, the same | 0.91 |
+| dfrbp_1, the same | 1.13 |
+| dlclkp_1, enable low, CLK high | 0.66 |
+| inv_1, input low / high | 0.04 / 0.16 |
+| nand2_1, inputs low / high | 0.004 / 0.32 |
+| dlygate4sd3_1, input low | 0.19 |
+
+The 68 flip-flops and 7 gates account for about 65 nA, and the 1100 combinational cells,
+hold cells and port buffers for the rest, about 0.16 nA each. The review's estimate of about
+60 nA at ff_hot for the earlier logic was low by six times.
+
+## Attempts
+
+| Attempt | Change | CLK running (nA) | CLK stopped (nA) |
+|---|---|---|---|
+| RTL with bounds | 1665 cells, 103 flip-flops, clock tree running in power-down | 1452.9 | 371.1 |
+| 1 | root gate closed in power-down; 1258 cells, 68 flip-flops | 270.4 | 249.2 |
+
+No second attempt was made. Halving the cell count again would leave about 125 nA, twice the
+row, and the kit's hd library has no cell of lower leakage for the flip-flops, which leak about
+1 nA each in every variant above.
+
+## Fix, not built
+
+A switched supply for the logic in power-down: a header between DVDD and the logic's VPWR,
+opened by a synchronised PD, with the root gate, the PD register and clamps on the outputs
+(the DAC lines at S0, `sample`, `comp_en` and `vcm_fast` low) on the unswitched supply, and a
+reset of the logic when the header closes again. CODE and CYCLES would then not hold through
+power-down, which the pins do today. The macro's leakage in power-down would be that of the
+header, the clamps and the always-on gates.
