@@ -47,7 +47,7 @@ else from S0, so the residue never exceeds half of full scale.
 | vcm_divider | cells/vcm_divider.spice | two 5 Mohm res_xhigh_po strings; for wake-up each string's seven segments are put in parallel, so the precharge level is the main string's own |
 | power_down | cells/power_down.spice | divider header and footer, VCM clamp, comparator supply header |
 | sar_analog | cells/sar_analog.spice | analog top: the cells above, the logic interface on kit cells, 2.4 fF for the top-plate route from the array to the comparator and switches (30 um of 0.3 um met4) |
-| sar_logic | rtl/sar_logic.sv, rtl/rlsb_encode.sv, rtl/rlsb_decode.sv, rtl/clock_gate.sv | frame, range decision, Encode and Decode modules, LSB-first and MSB-first searches, power-down; wake, search and result banks behind latch clock gates |
+| sar_logic | rtl/sar_logic.sv, rtl/rlsb_encode.sv, rtl/rlsb_decode.sv, rtl/clock_gate.sv, rtl/frame_flop.sv | frame with a ripple counter, range decision, Encode and Decode modules, LSB-first and MSB-first searches held in the DAC register, power-down; one root clock gate on CLK, closed in power-down, and six latch clock gates behind it |
 | model | model/neve_sar_model.sv | real-number model of the macro around sar_logic (doc/blocks/model.md) |
 
 The design of each block, with its devices and block-level figures, is in doc/blocks/. Each
@@ -87,9 +87,13 @@ OpenROAD and OpenSTA. The specification's limits are in signoff/neve_sar.limits.
 | logic_frame_overruns | 0 | 0 | | | Icarus, logic |
 | logic_reset_unknowns | 0 | 0 | | | Icarus, reset |
 | flow_route_violations | 0 | 0 | | | flow |
-| flow_setup_slack: worst of slow and fast, 5 % derate | at least 0 ns | 47.03 ns | | | flow |
-| flow_hold_slack: worst of slow and fast, 5 % derate | at least 0 ns | 0.097 ns | | | flow |
-| logic_power (project row, the architecture's budget): DVDD, RLSB-first steps | at most 1.0 uW | 5.62 uW, not met | | | flow |
+| flow_setup_slack: worst of slow and fast, 5 % derate | at least 0 ns | 42.36 ns | | | flow |
+| flow_hold_slack: worst of slow and fast, 5 % derate | at least 0 ns | 0.141 ns | | | flow |
+| logic_power (project row, the architecture's budget): DVDD, RLSB-first steps | at most 1.0 uW | 2.92 uW, not met | | | flow |
+| logic_pd_current (project row): DVDD in power-down, CLK running, OpenSTA | at most 50 nA | 32.0 nA | | | flow |
+| logic_pd_current_hot (project row): the same on transistors at ff, 1.98 V, 70 C | at most 60 nA | | | 270 nA, not met | flow |
+| goal macro_step_power: step_power plus logic_power, the tied AVDD pin | at most 2.5 uW | 3.43 uW, not met | | | step, flow |
+| goal macro_pd_current: pd_current plus logic_pd_current_hot | at most 100 nA | | | 307 nA, not met | pd, flow |
 
 The model_sndr row is judged at tt; the model bench prints it at every corner. Rows marked
 Icarus and flow have no corner of their own; the flow times its own slow and fast Liberty
@@ -101,14 +105,27 @@ corners (ss_n40C_1v60, ff_n40C_1v95) and takes power at tt_025C_1v80.
 |---|---|---|---|
 | AVDD | 0.451 uW | 0.611 uW | extracted, step |
 | VREF | 0.052 uW | 2.373 uW | extracted, step |
-| DVDD (logic) | 5.615 uW | 7.249 uW | flow, OpenSTA report_power with gate-level activity |
-| Macro total | 6.12 uW | 10.23 uW | |
+| DVDD (logic) | 2.923 uW | 3.894 uW | flow, OpenSTA report_power with gate-level activity |
+| Macro total | 3.43 uW | 6.88 uW | |
+| Walden figure of merit, P / (2^ENOB fs), ENOB 9.84 from the model at tt | 59.8 fJ/step | 120 fJ/step | |
+
+| Supply, power-down, START high, CLK running | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| AVDD | 15.3 nA | 12.0 nA | 36.2 nA | extracted, pd |
+| VREF | 0.049 nA | 0.045 nA | 0.102 nA | extracted, pd |
+| DVDD (logic), CLK running | 32.0 nA | not run | 270.4 nA | tt: flow, OpenSTA; ff_hot: the routed netlist on transistors |
+| DVDD (logic), CLK stopped | 2.3 nA | not run | 249.2 nA | the same |
+| Macro total, CLK running | 47.4 nA | | 306.7 nA | |
 
 The macro's total on the RLSB-first steps is above the 2.5 uW that the specification means
-the macro to draw. The specification's row holds AVDD plus VREF, which is met with margin;
-the logic on DVDD is over its 1.0 uW budget (doc/notes/logic-power.md, listed in
-signoff/pending). In power-down with CLK running, AVDD plus VREF is 15.4 nA at tt and the
-logic draws 2.23 uW on DVDD (flow); with CLK stopped the logic leaks about 6 nW.
+the macro to draw, and its power-down current at ff_hot above the specification's 100 nA. The
+specification's rows hold AVDD plus VREF, which are met with margin; the logic on the tied
+DVDD is over its budgets, and the two goals for the tied pin stand in signoff/pending with the
+logic's rows. On the steps, 14.3 of the 16 pJ that the logic's budget allows a conversion go
+to what runs on every CLK edge (doc/blocks/logic.md, doc/notes/logic-power.md). In power-down
+the root clock gate closes and only it sees CLK, but at ff_hot the leakage of the logic's 1258
+cells is 249 nA; a switched supply for the logic would be the fix, and it is not built
+(doc/notes/logic-pd-leakage.md). The step sequence on transistors is in doc/blocks/flow.md.
 
 The noise figure is an estimate from .noise of the first stage at its integration operating
 point over the integration time taken from a transient, because ngspice has no periodic
@@ -225,7 +242,9 @@ doc/blocks/cdac_layout.png, `make met5-cost` extracts one array under a met5 pla
 that the array's met5 keep-out avoids, doc/blocks/cdac_layout.md), and `make search-exhaustive` runs the search against every
 previous code and input. `make flow` takes the logic through the OpenROAD flow into
 build/flow, `make logic-bench`, `make reset-test` and `make logic-equivalence` run the logic
-benches, `make model-linearity PARAMS=FILE` and `make model-spectrum PARAMS=FILE` run the
+benches, `make logic-budget` prints the logic's energy budget from the tt Liberty,
+`make logic-spice FLOW_WORK=build/flow` runs the routed logic on transistors through the step
+sequence and in power-down at tt (hours; `FRAMES=5` for the first five frames), `make model-linearity PARAMS=FILE` and `make model-spectrum PARAMS=FILE` run the
 model's full linearity and long spectrum with a parameter file that the model bench wrote,
 and `make plots` redraws the datasheet's plots from the run folders of `make signoff`
 (matplotlib needed).
@@ -235,7 +254,7 @@ and `make plots` redraws the datasheet's plots from the run folders of `make sig
 | Tool | Use |
 |---|---|
 | signoff | the project's sign-off (`signoff run signoff/neve_sar.toml`); only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means every failure stands on signoff/pending |
-| ngspice 45 with XSPICE d_cosim | all transistor benches |
+| ngspice 45 with XSPICE d_cosim | all transistor benches, and the routed logic on the kit's cell netlists |
 | Verilator 5 | the logic inside ngspice, and the search testbench |
 | Magic 8.3 with the sky130A tech files | draws the array from the kit's MIM generator, DRC and extraction |
 | netgen | LVS of the array |
@@ -260,9 +279,11 @@ step at tt with 492 s, and its runs summed to 5853 s of analysis time.
 
 ## Status
 
-Every row of the specification is built and met. The logic's DVDD power is over the
-architecture's budget: the project's row logic_power stands in signoff/pending with its reason,
-so `signoff run signoff/neve_sar.toml` reports SIGNOFF OPEN, not SIGNOFF PASS;
+Every row of the specification is built and met. With the logic counted on the tied AVDD pin
+the macro is not: the project's rows logic_power (2.92 uW against 1.0 uW on the steps) and
+logic_pd_current_hot (270 nA against 60 nA at ff_hot, mostly leakage), and the goals
+macro_step_power and macro_pd_current, stand in signoff/pending with their reasons, so
+`signoff run signoff/neve_sar.toml` reports SIGNOFF OPEN, not SIGNOFF PASS;
 `signoff run signoff/cdac_array.toml` ends in SIGNOFF PASS. Five faults are planted
 (tests/faults/) and caught by sign-off: three in circuits (the power-down header's phase,
 which fails pd_current; the comparator's output isolation tied off, which fails
