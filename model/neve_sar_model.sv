@@ -362,7 +362,13 @@ module neve_sar_model (
         integrate_static();
     endtask
 
-    always @(dac or sample or vinp or vinn) switch_event();
+    // Lines that change together are taken as one move, 1 ps after the first of them: the DAC
+    // banks of the logic update in separate delta cycles of one edge, where the transistor
+    // benches move them at once.
+    always @(dac or sample or vinp or vinn) begin
+        #0.001;
+        switch_event();
+    end
 
     always @(posedge clk or pd) if (loaded) integrate_static();
 

@@ -14,7 +14,8 @@ ORFS is copied into the repository.
 The steps are:
 
 1. ORFS `finish` with `flow/config.mk` and `flow/constraint.sdc`, from an empty work folder.
-   `flow/clock_gate.sv` stands in for `rtl/clock_gate.sv` (see below). A hook after detailed
+   `flow/clock_gate.sv` and `flow/frame_flop.sv` stand in for `rtl/clock_gate.sv` and
+   `rtl/frame_flop.sv` (see below). A hook after detailed
    routing (`flow/route_violations.tcl`) writes the violation count that the router has left
    after its last pass.
 2. The routed netlist (`6_final.v`) must hold one `sky130_fd_sc_hd__dlclkp` for each
@@ -32,10 +33,13 @@ The steps are:
    violation count to agree with the router's own report (`5_route_drc.rpt`, one
    `violation type:` record each). It then prints the figures as `NAME = number`, the form
    that a sign-off command bench reads, so the bench `flow` gives `flow.route_violations` and
-   the rest.
+   the rest. `flow/figures.tcl` stops on any slew or capacitance violation.
+6. `flow/spice_power.py WORK pd_hot` runs the routed netlist on transistors in power-down at
+   ff, 1.98 V and 70 C and prints `pd_current_hot_na` and `pd_leakage_hot_na` (below).
 
 The script exits non-zero when a tool is missing, the flow fails, the clock gates did not map,
-a bench code is wrong, a report is missing or a figure can't be read.
+a bench code is wrong, a report is missing, a figure can't be read or the transistor-level run
+fails.
 
 The activity bench drives `sar_logic` with an ideal comparator that fires on each falling
 edge while comp_en is high and answers 50 ns later, about the comparator's decision time at
@@ -201,6 +205,45 @@ In power-down with CLK running the root gate alone switches: 53.6 nW of its cloc
 4.1 nW of leakage at typical, 32.0 nA at 1.8 V against the row's 50 nA. With CLK stopped only
 the leakage is left, 4.1 nW at typical in the Liberty.
 
+## The routed logic on transistors
+
+`flow/routed_spice.py` writes the routed netlist (6_final.v, with the DEF's taps and fill) as a
+SPICE subcircuit on the kit's cell netlists (`sky130_fd_sc_hd.spice`, included, not copied),
+with each net's total capacitance from the SPEF as a capacitor to ground; VPWR and VPB are
+DVDD, VGND and VNB ground. `flow/spice_power.py` builds the decks and runs ngspice on one thread
+with KLU: CLK from a host source outside DVDD with 1 ns edges, the outputs loaded as the SDC
+says, and DVDD's current averaged over whole cycles.
+
+- `pd_hot` (in the flow bench): PD high from the start, START high, CLK at 2 MHz; eight cycles
+  once the logic has parked, then eight with CLK stopped; ff models at 1.98 V and 70 C. It
+  prints `pd_current_hot_na`, the figure of the row logic_pd_current_hot, and
+  `pd_leakage_hot_na`.
+- `pd_tt`: the same at tt, 1.8 V and 25 C.
+- `step` (`make logic-spice`, outside CI): the RLSB-first step sequence at tt with `decision` as
+  a PWL made from the real-number model's own run of the sequence (`flow/tb_decisions.sv`:
+  model/neve_sar_model.sv with the RTL, ideal parameters, each decision 50 ns after its
+  comparator firing as in the activity bench). It checks the code at every VALID and prints
+  DVDD's average power over the frames. `--frames N` stops after the first N of the nine.
+
+On the routed netlist of the run above (flow run at 3035aa2, build/flow_final):
+
+| Figure | Transistors | OpenSTA | Run |
+|---|---|---|---|
+| Power-down, CLK running, tt | 22.67 nA | 32.03 nA | `spice_power.py build/flow_final pd_tt`, 220 s |
+| Power-down, CLK stopped, tt | 8.24 nA | 2.27 nA (Liberty leakage) | the same |
+| Power-down, CLK running, ff, 1.98 V, 70 C | 270.45 nA | | flow bench, 201 s |
+| Power-down, CLK stopped, ff, 1.98 V, 70 C | 249.20 nA | | the same |
+| RLSB-first steps, tt | STEP_RESULT | | STEP_RUN |
+
+The two power-down figures at tt differ by more than 20 %, in both parts. With CLK running the
+only switching cell is the root gate, whose enable is low: on transistors it takes 14.4 nA
+above the leakage, 13.0 fJ a cycle, while OpenSTA takes the Liberty's one internal-power table
+of the dlclkp_1 CLK pin, which has no state condition, 26.8 fJ a cycle at this slew. The kit's
+tt Liberty thus books the gate's clock pin at about twice what the cell draws with its output
+still. The leakage differs the other way: the Liberty's tt leakage of the 1258 cells is 2.3 nA
+against 8.2 nA on the kit's transistor models at the same corner. The rows take OpenSTA's
+figure at tt and the transistors' at ff_hot.
+
 ## What was not run
 
 - No equivalence check between the RTL gate (latch and AND) and `dlclkp`. The gate-level runs
@@ -209,7 +252,8 @@ the leakage is left, 4.1 nW at typical in the Liberty.
   not in the combinational figure.
 - The flow builds a GDS but runs no KLayout DRC or LVS. The flow's `make lvs` does not work
   as installed.
-- Power is at typical only. The slow and fast Liberty views are used for timing only.
+- OpenSTA's power is at typical only; the slow and fast Liberty views are used for timing
+  only. The transistor-level runs above cover power-down at tt and ff_hot and the steps at tt.
 
 ## Tests
 
