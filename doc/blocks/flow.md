@@ -233,7 +233,12 @@ On the routed netlist of the run above (flow run at 3035aa2, build/flow_final):
 | Power-down, CLK stopped, tt | 8.24 nA | 2.27 nA (Liberty leakage) | the same |
 | Power-down, CLK running, ff, 1.98 V, 70 C | 270.45 nA | | flow bench, 201 s |
 | Power-down, CLK stopped, ff, 1.98 V, 70 C | 249.20 nA | | the same |
-| RLSB-first steps, tt | STEP_RESULT | | STEP_RUN |
+| RLSB-first steps, tt | 2.513 uW, frames 0 to 4, codes all right | 2.923 uW, frames 0 to 8 | `spice_power.py build/flow_final step --frames 5`, 3333 s |
+
+On the steps OpenSTA's figure is 16 % above the transistors', within 20 %; the windows differ
+(the first five frames on transistors, including the first conversion from the reset's 512,
+against all nine in OpenSTA), because the nine frames would take about an hour and a half on
+transistors.
 
 The two power-down figures at tt differ by more than 20 %, in both parts. With CLK running the
 only switching cell is the root gate, whose enable is low: on transistors it takes 14.4 nA

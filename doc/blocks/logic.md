@@ -138,4 +138,4 @@ These figures come from `tests/logic/run_reset.sh build/logic`, which took 1 s (
 
 ## Planted fault
 
-`tests/faults/encode_rule_y_own_pair.patch` makes Rule Y of the Encode slice test the slice's own bit pair (`same[n]`) instead of the pair below it (`previous_same`). The recoded start state then no longer equals the previous code. When it is applied with `patch -p1` to a copy of the tree, `tests/logic/run_logic.sh` printed logic.code_errors = 32 and logic.rlsb_cycles_17_to_18 = 8, and the other figures were unchanged (74 s). The clean tree printed the figures above. `tests/test_logic.py` repeats this on copies with a coarse sweep (`LOGIC_STRIDE=128`), and it also checks that the runner fails without a model and when no figure is printed (`tests/cases/logic/early_finish`). The fault test needs `model/neve_sar_model.sv`, so it fails in a tree without the model.
+`tests/faults/encode_rule_y_own_pair.patch` makes Rule Y of the Encode slice test the slice's own bit pair (`same[n]`) instead of the pair below it (`previous_same`). The recoded start state then no longer equals the previous code. When it is applied with `patch -p1` to a copy of the tree, `tests/logic/run_logic.sh` printed logic.code_errors = 78 and logic.rlsb_cycles_17_to_18 = 8 in sign-off's fault run of the CI run of e40b465 (32 and 8 on the RTL with bounds). The clean tree printed the figures above. `tests/test_logic.py` repeats this on copies with a coarse sweep (`LOGIC_STRIDE=128`), and it also checks that the runner fails without a model and when no figure is printed (`tests/cases/logic/early_finish`). The fault test needs `model/neve_sar_model.sv`, so it fails in a tree without the model.
