@@ -57,9 +57,11 @@ the review table.
 ## Results
 
 The figures below come from the run of `signoff run signoff/neve_sar.toml` in `.ci/run` on a
-clean clone of commit a13a56a (report in build/signoff/neve_sar/spec/table.md and values.csv).
-Every figure is the same as in the earlier runs on commits 968eb90 and 20b35db; later commits
-change documents only.
+clean clone of commit 0ed2507 (report in build/signoff/neve_sar/spec/table.md and values.csv).
+Every figure of the transistor, model and Icarus rows is the same as in the earlier runs on
+commits a13a56a and e4639ae, with the logic as it was then; the flow rows and the logic's
+power-down rows are those of the logic as it is now (doc/blocks/logic.md). Later commits change
+documents only.
 Every analog block is transistors and the logic runs in d_cosim. The capacitor array in every
 transistor run is the extracted layout (capacitance only); the other blocks are schematics
 with estimated wire loads. The model rows come from the real-number model with its
@@ -183,18 +185,21 @@ The same run printed these figures, which no row judges:
 | VALID pulses while PD is high | 0 | 0 | 0 | pd |
 
 Each ngspice run uses one thread, with eight runs at once on eight cores. In that run the
-whole-circuit benches took at most 565 s of ngspice analysis time each, under a third of
+whole-circuit benches took at most 416 s of ngspice analysis time each, under a third of
 sign-off's 30-minute time-out:
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| dc (16 frames) | 533 s | 487 s | 552 s |
-| sequence (15 frames) | 514 s | 519 s | 490 s |
-| step (18 frames) | 565 s | | |
-| wake (3 frames) | 142 s | 119 s | 128 s |
-| pd | 88 s | 66 s | 82 s |
+| dc (16 frames) | 416 s | 392 s | 401 s |
+| sequence (15 frames) | 360 s | 338 s | 370 s |
+| step (18 frames) | 407 s | | |
+| wake (3 frames) | 105 s | 100 s | 101 s |
+| pd | 58 s | 56 s | 60 s |
 
-A frame of 16 us took about 30 s in that run. With ngspice's default of two threads a run, sixteen
+A frame of 16 us took about 25 s in that run. An earlier CI run of this tree's logic, on
+e40b465, shared the machine with other ngspice runs and took up to 600 s (dc at ff_hot); the
+run above had the machine to itself. The flow bench took 160 s for the ORFS flow and 197 s for
+its transistor-level power-down run. With ngspice's default of two threads a run, sixteen
 threads shared the eight cores and stalled each other; doc/notes/bench-time.md gives that
 cause and the tolerances that were tried and left, because each moved codes.
 
@@ -269,13 +274,11 @@ and `make plots` redraws the datasheet's plots from the run folders of `make sig
 `make python-deps`, takes ORFS from /opt/orfs/flow when FLOW_HOME is not set, then builds,
 signs off every configuration in signoff/ with its wall and CPU time, prints the ngspice
 analysis time of every run and their sum, the pending list, and runs `make test`. On a clean
-clone of commit a13a56a with an empty HOME on 8 cores it took 1519 s in all: 31 s for
-signoff/cdac_array.toml, 1367 s for signoff/neve_sar.toml (920 s for the rows, 447 s for the
-four planted faults; 8476 CPU s, of which 6459 s were the ngspice analysis of its 129 runs)
-and 81 s for the tests. The rows are bound by the whole-circuit runs over eight slots, the
-faults by the model bench, whose replay takes about 150 s a corner. A second run on a clean
-clone of e4639ae took 1409 s with the same figures in every row; its longest ngspice run was
-step at tt with 492 s, and its runs summed to 5853 s of analysis time.
+clone of commit 0ed2507 with an empty HOME on 8 cores it took 1266 s in all: 21 s for
+signoff/cdac_array.toml, 1135 s for signoff/neve_sar.toml (771 s for the rows, 363 s for the
+four planted faults; 6444 CPU s, of which 4744 s were the ngspice analysis of its 129 runs)
+and 85 s for the tests. The rows are bound by the whole-circuit runs over eight slots, the
+faults by the model bench, whose replay takes about 120 s a corner.
 
 ## Status
 
