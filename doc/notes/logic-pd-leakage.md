@@ -28,20 +28,25 @@ hold cells and port buffers for the rest, about 0.16 nA each. The review's estim
 
 ## Attempts
 
-| Attempt | Change | CLK running (nA) | CLK stopped (nA) |
-|---|---|---|---|
-| RTL with bounds | 1665 cells, 103 flip-flops, clock tree running in power-down | 1452.9 | 371.1 |
-| 1 | root gate closed in power-down; 1258 cells, 68 flip-flops | 270.4 | 249.2 |
+Each attempt is a flow run with the transistor-level power-down run of the flow bench; 2 and 3
+were run on working copies of the tree of 921d052 and are not kept.
 
-No second attempt was made. Halving the cell count again would leave about 125 nA, twice the
-row, and the kit's hd library has no cell of lower leakage for the flip-flops, which leak about
-1 nA each in every variant above.
+| Attempt | Change | CLK running (nA) | CLK stopped (nA) | Steps, OpenSTA (uW) |
+|---|---|---|---|---|
+| RTL with bounds | 1665 cells, 103 flip-flops, clock tree running in power-down | 1452.9 | 371.1 | 5.62 |
+| 1 | root gate closed in power-down; 1258 cells, 68 flip-flops (committed) | 270.4 | 249.2 | 2.92 |
+| 2 | 1 with the logic cells of drive 2 and more left out (174 cells of the kit in DONT_USE), 1279 cells | 262.3 | 241.1 | 2.87 |
+| 3 | 1 without port buffers (`DONT_BUFFER_PORTS`), 1225 cells, no slew violation now that the search gate is a dlclkp_2 | 265.1 | 243.9 | 2.91 |
+
+Smaller cells and fewer buffers each take 2 to 3 % off, and the row stays four times over. The
+flip-flops that hold the DAC code, the result and the search state leak about 61 nA at ff_hot on
+their own, more than the row allows, before any gate.
 
 ## Fix, not built
 
 A switched supply for the logic in power-down: a header between DVDD and the logic's VPWR,
-opened by a synchronised PD, with the root gate, the PD register and clamps on the outputs
-(the DAC lines at S0, `sample`, `comp_en` and `vcm_fast` low) on the unswitched supply, and a
-reset of the logic when the header closes again. CODE and CYCLES would then not hold through
+off while a synchronised PD is high, with the root gate, the PD register and clamps on the
+outputs (the DAC lines at S0, `sample`, `comp_en` and `vcm_fast` low) on the unswitched supply,
+and a reset of the logic when the header turns on again. CODE and CYCLES would then not hold through
 power-down, which the pins do today. The macro's leakage in power-down would be that of the
 header, the clamps and the always-on gates.

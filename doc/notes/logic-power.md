@@ -53,7 +53,9 @@ timing-driven buffering 2.85 uW. Tried and not kept:
 
 - 50 % utilisation and density 0.65, on attempt 2: 3.49 uW, and the router took 12 minutes.
 - No port buffers (`DONT_BUFFER_PORTS`), on attempt 3: 2.85 uW with 21 slew and capacitance
-  violations.
+  violations. On the committed tree, with the search gate a dlclkp_2, it gave 2.91 uW and no
+  violation (a working copy of 921d052, for `doc/notes/logic-pd-leakage.md`).
+- Logic cells of drive 1 only, on the committed tree: 2.87 uW (the same working copy).
 
 The attempts before this RTL (latch gates on three banks, small-buffer CTS, a frame edge gate
 with wake and result behind it) took the RTL with bounds from 13.3 to 5.62 uW; they are in the
