@@ -6,7 +6,8 @@ the kit's models in batch, one thread a run. Runs:
                  eight cycles once the logic has parked, and the same with CLK stopped (leakage)
   step           the RLSB-first +/-3 LSB step sequence at tt, with the comparator decisions of
                  the real-number model's own run (flow/tb_decisions.sv) as a PWL; DVDD power over
-                 the nine frames and the codes read at each VALID
+                 the nine frames and the codes read at each VALID. The routed netlist replays the
+                 same decisions in Icarus first (flow/tb_replay.sv) and must give the model's codes
 Figures are printed as 'NAME = number'. Anything that can't be run or read stops it with a message.
 """
 import argparse
@@ -59,9 +60,9 @@ def subcircuit(work, out):
     except routed_spice.ConvertError as error:
         raise PowerError(f"routed_spice: {error}") from None
     # written whole and then renamed, for runs that share the folder
-    path = out / "sar_logic.spice"
-    (out / "sar_logic.spice.new").write_text(text)
-    (out / "sar_logic.spice.new").replace(path)
+    path, draft = out / "sar_logic.spice", out / f"sar_logic.spice.{os.getpid()}"
+    draft.write_text(text)
+    draft.replace(path)
     print(f"spice_power: {routed_spice.describe(summary)}")
     ports = [port.lower() for port in summary["ports"]]
     for name in ("dvdd",) + INPUTS:
@@ -93,13 +94,18 @@ def logic(ports):
 def header(title, corner, netlist, clock=True):
     """Models, corner and the host's sources.
 
-    KLU, because Sparse takes a minute to factor the 43k equations. Bypass skips the devices whose
-    voltages have not moved, which saves a quarter of the transient here and changed no figure.
+    KLU, because Sparse takes a minute to factor the logic's forty thousand equations. At the default reltol of 1e-3
+    the transient stepped 0.3 ns across clock edges: the falling-edge register of SAMPLE took its
+    data on the rising edge, and the power-down current moved by 10%. With reltol 1e-4, as in the
+    sign-off benches, Gear and the trapezoidal rule agree within 1%, and Gear runs five times
+    faster, the cell netlists having no junction capacitance to damp the trapezoidal rule's
+    ringing. Bypass skips the devices whose voltages have not moved, a quarter of the transient.
     """
     models, vdd, temperature = CORNERS[corner]
     library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/ngspice/sky130.lib.spice"
     lines = [f"* sar_logic {title}, {models} at {vdd} V and {temperature} C",
-             f".lib {library} {models}", f".include {netlist}", f".temp {temperature}", ".options klu bypass=1",
+             f".lib {library} {models}", f".include {netlist}", f".temp {temperature}",
+             ".options klu bypass=1 method=gear reltol=1e-4",
              f".param vdd={vdd}", f"vreset rst_n 0 pwl(0 0 {RELEASE_NS - 0.5:g}n 0 {RELEASE_NS + 0.5:g}n {{vdd}})",
              "vstart start 0 {vdd}", "vmode msb_first 0 0"]
     if clock:
@@ -172,6 +178,35 @@ def decisions(out, params):
     if not changes or changes[0] != (0.0, 0) or len(valids) != 9 or window is None:
         raise PowerError(f"{table}: expected the initial decision, nine VALIDs and the window")
     return changes, valids, window
+
+
+def replay(work, out, changes, valids, window):
+    """The routed netlist in Icarus with the decisions of the PWL must give the model's VALIDs and codes."""
+    kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+    table, binary = out / "replay_decisions.txt", out / "tb_replay"
+    table.write_text("".join(f"{when + DECISION_DELAY_NS:.3f} {value}\n" for when, value in changes[1:]))
+    sources = [kit / "primitives.v", kit / "sky130_fd_sc_hd.v", (Path(work) / RESULTS / "6_final.v").resolve(),
+               ROOT / "flow/tb_replay.sv"]
+    built = run_tool(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", str(binary)]
+                     + [str(source) for source in sources], out, "iverilog", 600)
+    if built.returncode != 0 or not binary.is_file():
+        raise PowerError(f"iverilog failed on the routed netlist:\n{built.stdout[-2000:]}{built.stderr[-2000:]}")
+    simulated = run_tool(["vvp", "-n", str(binary), f"+release_ns={RELEASE_NS:g}", f"+stop_ns={window[1] + 10:.3f}",
+                          f"+decisions={table}"], out, "vvp", 600)
+    text = simulated.stdout + simulated.stderr
+    (out / "replay.log").write_text(text)
+    if simulated.returncode != 0 or "FATAL" in text or "tb_replay: stopped" not in text:
+        raise PowerError(f"the replay of the routed netlist failed, see {out / 'replay.log'}")
+    found = [(float(words[1]), int(words[2]), int(words[3])) for words in map(str.split, text.splitlines())
+             if len(words) == 4 and words[0] == "valid"]
+    # unit delays: a VALID edge a few ns after the model's
+    same = len(found) == len(valids) and all(abs(rose - when) < 10 and high == 1 and code == expected
+                                             for (rose, high, code), (when, expected) in zip(found, valids))
+    if not same:
+        raise PowerError(f"the routed netlist in Icarus does not give the model's VALIDs and codes with its "
+                         f"decisions (a flow run older than the RTL?): {[(rose, code) for rose, _, code in found]} "
+                         f"against {valids}; see {out / 'replay.log'}")
+    print(f"spice_power: the routed netlist in Icarus gives the model's {len(valids)} codes with its decisions")
 
 
 def step_deck(netlist, ports, changes, valids, window):
@@ -280,10 +315,11 @@ def first_frames(changes, valids, window, frames):
     return [change for change in changes if change[0] < end], valids[:frames], (window[0], end)
 
 
-def run_step(netlist, ports, out, params, frames):
+def run_step(work, netlist, ports, out, params, frames):
     folder = out / "step"
     folder.mkdir(parents=True, exist_ok=True)
     changes, valids, window = first_frames(*decisions(folder, params), frames)
+    replay(work, folder, changes, valids, window)
     deck, codes = step_deck(netlist, ports, changes, valids, window)
     figures, seconds = ngspice(deck, folder, TIMEOUT_S["step"])
     vdd = CORNERS["tt"][1]
@@ -328,7 +364,7 @@ def main(arguments):
         netlist, ports = subcircuit(args.work, out)
         for run in dict.fromkeys(args.runs):
             if run == "step":
-                run_step(netlist, ports, out, args.params, args.frames)
+                run_step(args.work, netlist, ports, out, args.params, args.frames)
             else:
                 run_pd(run[3:], netlist, ports, out)
     except (PowerError, OSError) as error:

@@ -93,9 +93,9 @@ OpenROAD and OpenSTA. The specification's limits are in signoff/neve_sar.limits.
 | flow_hold_slack: worst of slow and fast, 5 % derate | at least 0 ns | 0.141 ns | | | flow |
 | logic_power (project row, the architecture's budget): DVDD, RLSB-first steps | at most 1.0 uW | 2.92 uW, not met | | | flow |
 | logic_pd_current (project row): DVDD in power-down, CLK running, OpenSTA | at most 50 nA | 32.0 nA | | | flow |
-| logic_pd_current_hot (project row): the same on transistors at ff, 1.98 V, 70 C | at most 60 nA | | | 270 nA, not met | flow |
+| logic_pd_current_hot (project row): the same on transistors at ff, 1.98 V, 70 C | at most 60 nA | | | 286 nA, not met | flow |
 | goal macro_step_power: step_power plus logic_power, the tied AVDD pin | at most 2.5 uW | 3.43 uW, not met | | | step, flow |
-| goal macro_pd_current: pd_current plus logic_pd_current_hot | at most 100 nA | | | 307 nA, not met | pd, flow |
+| goal macro_pd_current: pd_current plus logic_pd_current_hot | at most 100 nA | | | 322 nA, not met | pd, flow |
 
 The model_sndr row is judged at tt; the model bench prints it at every corner. Rows marked
 Icarus and flow have no corner of their own; the flow times its own slow and fast Liberty
@@ -115,9 +115,9 @@ corners (ss_n40C_1v60, ff_n40C_1v95) and takes power at tt_025C_1v80.
 |---|---|---|---|---|
 | AVDD | 15.3 nA | 12.0 nA | 36.2 nA | extracted, pd |
 | VREF | 0.049 nA | 0.045 nA | 0.102 nA | extracted, pd |
-| DVDD (logic), CLK running | 32.0 nA | not run | 270.4 nA | tt: flow, OpenSTA; ff_hot: the routed netlist on transistors |
+| DVDD (logic), CLK running | 32.0 nA | not run | 285.7 nA | tt: flow, OpenSTA; ff_hot: the routed netlist on transistors |
 | DVDD (logic), CLK stopped | 2.3 nA | not run | 249.2 nA | the same |
-| Macro total, CLK running | 47.4 nA | | 306.7 nA | |
+| Macro total, CLK running | 47.4 nA | | 322.0 nA | |
 
 The macro's total on the RLSB-first steps is above the 2.5 uW that the specification means
 the macro to draw, and its power-down current at ff_hot above the specification's 100 nA. The
@@ -284,7 +284,7 @@ faults by the model bench, whose replay takes about 120 s a corner.
 
 Every row of the specification is built and met. With the logic counted on the tied AVDD pin
 the macro is not: the project's rows logic_power (2.92 uW against 1.0 uW on the steps) and
-logic_pd_current_hot (270 nA against 60 nA at ff_hot, mostly leakage), and the goals
+logic_pd_current_hot (286 nA against 60 nA at ff_hot, mostly leakage), and the goals
 macro_step_power and macro_pd_current, stand in signoff/pending with their reasons, so
 `signoff run signoff/neve_sar.toml` reports SIGNOFF OPEN, not SIGNOFF PASS;
 `signoff run signoff/cdac_array.toml` ends in SIGNOFF PASS. Five faults are planted

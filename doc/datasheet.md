@@ -29,7 +29,7 @@ search on the same DAC.
 | CLK | in | 2 MHz bit clock |
 | RST_N | in | asynchronous reset, active low |
 | START | in | conversions run while high, synchronous to CLK |
-| PD | in | power-down, active high, synchronous to CLK; with CLK running the logic then draws 32 nA at tt (flow) and 270 nA at ff_hot on transistors, 249 nA of it leakage that stopping CLK does not remove |
+| PD | in | power-down, active high, synchronous to CLK; with CLK running the logic then draws 32 nA at tt (flow) and 286 nA at ff_hot on transistors, 249 nA of it leakage that stopping CLK does not remove |
 | MSB_FIRST | in | static mode pin: MSB-first search when high |
 | CODE[9:0] | out | result, offset binary (511/512 at 0 V) |
 | VALID | out | one-cycle pulse at the end of every conversion |
@@ -81,9 +81,9 @@ column; the flow bench is described in doc/blocks/flow.md), except the model's l
 | Walden figure of merit, AVDD and VREF alone | | 8.8 | | fJ/step | extracted and model | step, model |
 | AVDD current in power-down, START high, CLK running | 12.0 | 15.3 | 36.2 | nA | extracted | pd |
 | VREF current in power-down | 0.045 | 0.049 | 0.102 | nA | extracted | pd |
-| DVDD current in power-down, CLK running, START high | | 32.0 | 270.4 | nA | flow (tt), transistors (ff_hot) | flow |
+| DVDD current in power-down, CLK running, START high | | 32.0 | 285.7 | nA | flow (tt), transistors (ff_hot) | flow |
 | DVDD current in power-down, CLK stopped (leakage) | | 2.3 | 249.2 | nA | flow (tt), transistors (ff_hot) | flow |
-| Macro current in power-down, AVDD, VREF and DVDD, CLK running | | 47.4 | 306.7 | nA | extracted, flow and transistors | pd, flow |
+| Macro current in power-down, AVDD, VREF and DVDD, CLK running | | 47.4 | 322.0 | nA | extracted, flow and transistors | pd, flow |
 | AVDD plus VREF in power-down, tt at 70 C | | 17.4 | | nA | extracted | pd |
 | VCM within 1 mV after PD falls | 1.16 | 1.40 | 1.71 | us | extracted | wake |
 | First conversion 10 us after PD falls, error to the settled code | | 1 | 1 | LSB | extracted | wake |
@@ -102,7 +102,7 @@ at tt, 3.43 uW in all. That is above the 2.5 uW that the specification means the
 the specification's row (AVDD plus VREF) is met, and the logic is over its 1.0 uW budget
 (doc/notes/logic-power.md). The figure of merit takes ENOB from the model at tt (9.84 bit) and
 fs = 62.5 kS/s. In power-down the root clock gate closes, and with CLK running the logic draws
-32 nA at tt; at ff_hot its leakage of 249 nA dominates, so the tied pin draws about 307 nA
+32 nA at tt; at ff_hot its leakage of 249 nA dominates, so the tied pin draws about 322 nA
 against the specification's 100 nA (doc/notes/logic-pd-leakage.md). The step bench runs at tt
 only, and the logic's power-down current at ss_cold was not run; the ff_hot DVDD figures are
 the routed netlist on transistors, the tt ones OpenSTA's. The macro's area is not given: only

@@ -211,8 +211,11 @@ the leakage is left, 4.1 nW at typical in the Liberty.
 SPICE subcircuit on the kit's cell netlists (`sky130_fd_sc_hd.spice`, included, not copied),
 with each net's total capacitance from the SPEF as a capacitor to ground; VPWR and VPB are
 DVDD, VGND and VNB ground. `flow/spice_power.py` builds the decks and runs ngspice on one thread
-with KLU: CLK from a host source outside DVDD with 1 ns edges, the outputs loaded as the SDC
-says, and DVDD's current averaged over whole cycles.
+with KLU, Gear integration and reltol 1e-4: CLK from a host source outside DVDD with 1 ns
+edges, the outputs loaded as the SDC says, and DVDD's current averaged over whole cycles. At
+ngspice's default reltol of 1e-3 the transient stepped 0.3 ns across clock edges, the
+falling-edge register of `sample` took its data on the rising edge, and the power-down current
+with CLK running came out 5 % low (270.45 against 285.66 nA at ff_hot).
 
 - `pd_hot` (in the flow bench): PD high from the start, START high, CLK at 2 MHz; eight cycles
   once the logic has parked, then eight with CLK stopped; ff models at 1.98 V and 70 C. It
@@ -224,25 +227,31 @@ says, and DVDD's current averaged over whole cycles.
   model/neve_sar_model.sv with the RTL, ideal parameters, each decision 50 ns after its
   comparator firing as in the activity bench). It checks the code at every VALID and prints
   DVDD's average power over the frames. `--frames N` stops after the first N of the nine.
+  Before the transistor run, the routed netlist replays the same decisions in Icarus on the
+  kit's Verilog cells (`flow/tb_replay.sv`) and must give the model's codes, so a flow run
+  older than the RTL stops it in seconds.
 
 On the routed netlist of the run above (flow run at 3035aa2, build/flow_final):
 
 | Figure | Transistors | OpenSTA | Run |
 |---|---|---|---|
-| Power-down, CLK running, tt | 22.67 nA | 32.03 nA | `spice_power.py build/flow_final pd_tt`, 220 s |
-| Power-down, CLK stopped, tt | 8.24 nA | 2.27 nA (Liberty leakage) | the same |
-| Power-down, CLK running, ff, 1.98 V, 70 C | 270.45 nA | | flow bench, 201 s |
-| Power-down, CLK stopped, ff, 1.98 V, 70 C | 249.20 nA | | the same |
-| RLSB-first steps, tt | 2.513 uW, frames 0 to 4, codes all right | 2.923 uW, frames 0 to 8 | `spice_power.py build/flow_final step --frames 5`, 3333 s |
+| Power-down, CLK running, tt | 23.26 nA | 32.03 nA | `spice_power.py build/flow_final pd_tt`, 305 s |
+| Power-down, CLK stopped, tt | 8.22 nA | 2.27 nA (Liberty leakage) | the same |
+| Power-down, CLK running, ff, 1.98 V, 70 C | 285.66 nA | | `spice_power.py build/flow_final pd_hot`, 306 s; the flow bench |
+| Power-down, CLK stopped, ff, 1.98 V, 70 C | 249.24 nA | | the same |
+| RLSB-first steps, tt | 2.513 uW, frames 0 to 4, codes all right | 2.923 uW, frames 0 to 8 | `spice_power.py build/flow_final step --frames 5` at the default reltol and trapezoidal integration, 3333 s |
 
-On the steps OpenSTA's figure is 16 % above the transistors', within 20 %; the windows differ
+On the steps OpenSTA's figure is 16 % above the transistors', within 20 %. The windows differ
 (the first five frames on transistors, including the first conversion from the reset's 512,
 against all nine in OpenSTA), because the nine frames would take about an hour and a half on
-transistors.
+transistors. The step run was made before the tolerance above was tightened and was not
+repeated: at Gear and reltol 1e-4 it advanced about 1 us of the 91 us a minute, with four other
+runs on the machine, an hour and a half for the five frames. At the default tolerance the power-down figure came out 5 %
+low, so the steps' 2.513 uW may be a few percent low as well.
 
 The two power-down figures at tt differ by more than 20 %, in both parts. With CLK running the
-only switching cell is the root gate, whose enable is low: on transistors it takes 14.4 nA
-above the leakage, 13.0 fJ a cycle, while OpenSTA takes the Liberty's one internal-power table
+only switching cell is the root gate, whose enable is low: on transistors it takes 15.0 nA
+above the leakage, 13.5 fJ a cycle, while OpenSTA takes the Liberty's one internal-power table
 of the dlclkp_1 CLK pin, which has no state condition, 26.8 fJ a cycle at this slew. The kit's
 tt Liberty thus books the gate's clock pin at about twice what the cell draws with its output
 still. The leakage differs the other way: the Liberty's tt leakage of the 1258 cells is 2.3 nA
