@@ -57,7 +57,7 @@ the review table.
 ## Results
 
 The figures below come from the run of `signoff run signoff/neve_sar.toml` in `.ci/run` on a
-clean clone of commit 0ed2507 (report in build/signoff/neve_sar/spec/table.md and values.csv).
+clean clone of commit 6fc41ae (report in build/signoff/neve_sar/spec/table.md and values.csv).
 Every figure of the transistor, model and Icarus rows is the same as in the earlier runs on
 commits a13a56a and e4639ae, with the logic as it was then; the flow rows and the logic's
 power-down rows are those of the logic as it is now (doc/blocks/logic.md). Later commits change
@@ -185,21 +185,21 @@ The same run printed these figures, which no row judges:
 | VALID pulses while PD is high | 0 | 0 | 0 | pd |
 
 Each ngspice run uses one thread, with eight runs at once on eight cores. In that run the
-whole-circuit benches took at most 416 s of ngspice analysis time each, under a third of
+whole-circuit benches took at most 397 s of ngspice analysis time each, under a third of
 sign-off's 30-minute time-out:
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| dc (16 frames) | 416 s | 392 s | 401 s |
-| sequence (15 frames) | 360 s | 338 s | 370 s |
-| step (18 frames) | 407 s | | |
-| wake (3 frames) | 105 s | 100 s | 101 s |
-| pd | 58 s | 56 s | 60 s |
+| dc (16 frames) | 396 s | 391 s | 387 s |
+| sequence (15 frames) | 351 s | 337 s | 342 s |
+| step (18 frames) | 397 s | | |
+| wake (3 frames) | 105 s | 88 s | 101 s |
+| pd | 55 s | 66 s | 59 s |
 
-A frame of 16 us took about 25 s in that run. An earlier CI run of this tree's logic, on
-e40b465, shared the machine with other ngspice runs and took up to 600 s (dc at ff_hot); the
-run above had the machine to itself. The flow bench took 160 s for the ORFS flow and 197 s for
-its transistor-level power-down run. With ngspice's default of two threads a run, sixteen
+A frame of 16 us took about 25 s in that run. An earlier CI run of this logic, on e40b465,
+shared the machine with other ngspice runs and took up to 600 s (dc at ff_hot); the run above
+had the machine to itself. The flow bench took 167 s for the ORFS flow and 321 s for its
+transistor-level power-down run. With ngspice's default of two threads a run, sixteen
 threads shared the eight cores and stalled each other; doc/notes/bench-time.md gives that
 cause and the tolerances that were tried and left, because each moved codes.
 
@@ -274,9 +274,9 @@ and `make plots` redraws the datasheet's plots from the run folders of `make sig
 `make python-deps`, takes ORFS from /opt/orfs/flow when FLOW_HOME is not set, then builds,
 signs off every configuration in signoff/ with its wall and CPU time, prints the ngspice
 analysis time of every run and their sum, the pending list, and runs `make test`. On a clean
-clone of commit 0ed2507 with an empty HOME on 8 cores it took 1266 s in all: 21 s for
-signoff/cdac_array.toml, 1135 s for signoff/neve_sar.toml (771 s for the rows, 363 s for the
-four planted faults; 6444 CPU s, of which 4744 s were the ngspice analysis of its 129 runs)
+clone of commit 6fc41ae with an empty HOME on 8 cores it took 1395 s in all: 23 s for
+signoff/cdac_array.toml, 1260 s for signoff/neve_sar.toml (892 s for the rows, 367 s for the
+four planted faults; 6566 CPU s, of which 4689 s were the ngspice analysis of its 129 runs)
 and 85 s for the tests. The rows are bound by the whole-circuit runs over eight slots, the
 faults by the model bench, whose replay takes about 120 s a corner.
 

@@ -45,7 +45,7 @@ blocks as schematics with estimated wire loads or, for cdac_dnl, both arrays wit
 drivers; "schematic" is a block bench of schematics only; "model" is the real-number model
 with its parameters from that corner's block runs; "flow" is the routed logic in OpenSTA.
 Every figure comes from the sign-off run of
-signoff/neve_sar.toml in `.ci/run` on a clean clone of commit 0ed2507 (bench named in the last
+signoff/neve_sar.toml in `.ci/run` on a clean clone of commit 6fc41ae (bench named in the last
 column; the flow bench is described in doc/blocks/flow.md), except the model's linearity ("linearity":
 `model/run_model.py --params FILE linearity` with each corner's model.params from the run of 968eb90,
 16 ramp samples a code, noise seed 1; `make plots` runs it at tt).

@@ -73,5 +73,6 @@ every figure to the digit as at 9e99b44.
 In `.ci/run` on a clean clone of a13a56a, with eight runs at once, the longest whole-circuit
 run was step at tt with 565 s, and dc took 533, 487 and 552 s at tt, ss_cold and ff_hot. The run on
 e4639ae gave 492 s for step and 491, 454 and 486 s for dc. The run on 0ed2507, with the logic of
-the root clock gate and the same pins, gave 407 s for step and 416, 392 and 401 s for dc; one on
+the root clock gate and the same pins, gave 407 s for step and 416, 392 and 401 s for dc, the run on 6fc41ae 397 s and 396, 391 and
+387 s; one on
 e40b465 that shared the machine with other ngspice runs gave 595 s and up to 600 s.
