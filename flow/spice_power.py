@@ -94,12 +94,12 @@ def logic(ports):
 def header(title, corner, netlist, clock=True):
     """Models, corner and the host's sources.
 
-    KLU, because Sparse takes a minute to factor the logic's forty thousand equations. At the default reltol of 1e-3
-    the transient stepped 0.3 ns across clock edges: the falling-edge register of SAMPLE took its
-    data on the rising edge, and the power-down current moved by 10%. With reltol 1e-4, as in the
-    sign-off benches, Gear and the trapezoidal rule agree within 1%, and Gear runs five times
-    faster, the cell netlists having no junction capacitance to damp the trapezoidal rule's
-    ringing. Bypass skips the devices whose voltages have not moved, a quarter of the transient.
+    KLU, because Sparse takes a minute to factor the logic's forty thousand equations. At the
+    default reltol of 1e-3 the transient stepped 0.3 ns across clock edges: the falling-edge
+    register of SAMPLE took its data on the rising edge, and the power-down current moved by 6%.
+    With reltol 1e-4, as in the sign-off benches, Gear and the trapezoidal rule agree within 1%,
+    and Gear runs several times faster here. Bypass skips the devices whose voltages have not
+    moved, a quarter of the transient.
     """
     models, vdd, temperature = CORNERS[corner]
     library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/ngspice/sky130.lib.spice"
@@ -120,7 +120,7 @@ def echo(name):
 # decks
 
 def pd_deck(corner, netlist, ports):
-    """One copy, parked by PD: eight cycles with CLK running, then eight with CLK stopped low."""
+    """The logic parked by PD: eight cycles with CLK running, then eight with CLK stopped low."""
     running, stopped = PD_WINDOWS_NS
     edges = []
     for cycle in range(int(running[1] // PERIOD_NS) + 1):
