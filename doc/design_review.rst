@@ -71,9 +71,10 @@ simulated from its extracted layout wherever it appears.
        banks. The wake, search and result banks are behind latch clock gates, mapped to the
        kit's dlclkp by the flow.
      - Open: the flow bench (OpenSTA report_power at tt with gate-level activity of the step
-       sequence) gives 5.62 uW on the RLSB-first steps, over the budget; the attempts and the
-       reason are in doc/notes/logic-power.md. The project's row logic_power judges the
-       flow's figure against the budget and stands in signoff/pending.
+       sequence) gives 2.92 uW on the RLSB-first steps in the CI run of 6fc41ae (5.62 uW
+       before the redesign of case 16), over the budget; the attempts and the reason are in
+       doc/notes/logic-power.md. The project's row logic_power judges the flow's figure
+       against the budget and stands in signoff/pending.
    * - 7
      - serious
      - The DC budget did not close with a 0.2% top-plate parasitic.
@@ -297,9 +298,10 @@ Open items found while building
      - boot bench ``pedestal_spread_mv`` (0.089 mV at ff_hot with the 15 um switch); sequence and dc benches at
        ff_hot (1 LSB)
    * - serious
-     - In power-down with CLK running and START high the logic still draws 2.23 uW on DVDD
+     - In power-down with CLK running and START high the logic still drew 2.23 uW on DVDD
        (flow bench, power-down activity run): the clock root, the frame counter and the
-       frame edge bank keep running.
-     - Open; the datasheet tells the host to stop CLK in power-down, which leaves about
-       6 nW of leakage. The specification's power-down row holds AVDD plus VREF only.
-     - flow bench ``power_pd_uw``
+       frame edge bank kept running.
+     - Fixed with review case 16: one root clock gate closes once PD has parked the banks,
+       and only it sees CLK. 32.0 nA at tt (OpenSTA) in the CI run of 6fc41ae; at ff_hot the
+       logic's leakage, 249 nA, keeps logic_pd_current_hot open (signoff/pending).
+     - flow bench ``pd_current_na`` (row logic_pd_current) and ``pd_current_hot_na``
