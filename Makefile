@@ -23,7 +23,7 @@ netlists:
 # drawn array, from the same unit map as the netlist; GDS and .mag in build/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/cdac_array.gds
+layout: build/layout/cdac_array.gds build/layout/comparator.gds build/layout/boot_switch.gds
 
 build/layout/cdac_array.gds: scripts/cdac_layout.tcl scripts/cdac_map.py scripts/cdac_keepout.py | python-deps
 	mkdir -p build/layout
@@ -32,13 +32,29 @@ build/layout/cdac_array.gds: scripts/cdac_layout.tcl scripts/cdac_map.py scripts
 	    || { tail -20 build/layout.log; exit 1; }
 	$(PYTHON) scripts/cdac_keepout.py --gds $@ --lef build/layout/cdac_array.lef || { rm -f $@; exit 1; }
 
+# comparator and sampling switch, kit device generators wired in straight lines; each
+# works in its own folder under build/layout and writes its GDS beside the array's
+build/layout/comparator.gds: scripts/comparator_layout.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/comparator_layout.tcl < /dev/null > build/layout/comparator.log 2>&1 \
+	    || { tail -20 build/layout/comparator.log; exit 1; }
+	test -f $@
+
+build/layout/boot_switch.gds: scripts/boot_switch_layout.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/boot_switch_layout.tcl < /dev/null > build/layout/boot_switch.log 2>&1 \
+	    || { tail -20 build/layout/boot_switch.log; exit 1; }
+	test -f $@
+
 # top-plate load of a met5 plane over one array, the cost that the keep-out avoids; outside CI
 met5-cost: build/layout/cdac_array.gds
 	$(PYTHON) scripts/cdac_met5_cost.py --gds build/layout/cdac_array.gds --out build/layout/met5
 
-# picture of the drawn array for the block document
-layout-picture: build/layout/cdac_array.gds
-	$(PYTHON) scripts/cdac_layout_picture.py build/layout/cdac_array.gds doc/blocks/cdac_layout.png
+# pictures of the drawn cells for the block documents
+layout-picture: layout
+	$(PYTHON) scripts/layout_picture.py build/layout/cdac_array.gds doc/blocks/cdac_layout.png
+	$(PYTHON) scripts/layout_picture.py build/layout/comparator.gds doc/blocks/comparator_layout.png
+	$(PYTHON) scripts/layout_picture.py build/layout/boot_switch.gds doc/blocks/boot_switch_layout.png
 
 build/rtl/tb_codec: rtl/rlsb_encode.sv rtl/rlsb_decode.sv tests/rtl/tb_codec.sv
 	mkdir -p build/rtl
@@ -49,10 +65,11 @@ build/rtl/search/tb_search: $(RTL) tests/rtl/tb_search.sv
 	verilator --binary --timing -Wno-fatal --top-module tb_search -Mdir build/rtl/search \
 	    $(RTL) tests/rtl/tb_search.sv -o tb_search > build/rtl/search.log 2>&1 || { tail -30 build/rtl/search.log; exit 1; }
 
-# comparator of the search runs: 3 sigma of offset (offset bench, 20 draws at tt: sigma 4.54 mV)
-# and the worst noise estimate (noise bench at ff_hot: 331 uV rms), in LSB of 2.344 mV
-OFFSET_HIGH := +offset_lsb=5.81 +noise_lsb=0.141 +seed=1
-OFFSET_LOW := +offset_lsb=-5.81 +noise_lsb=0.141 +seed=2
+# comparator of the search runs: mean plus 3 sigma of offset (offset bench on the extracted
+# comparator, 20 draws at tt: mean 1.55 mV, sigma 8.09 mV) and the worst noise estimate
+# (noise bench on the extracted comparator at ff_hot: 285 uV rms), in LSB of 2.344 mV
+OFFSET_HIGH := +offset_lsb=11.03 +noise_lsb=0.122 +seed=1
+OFFSET_LOW := +offset_lsb=-11.03 +noise_lsb=0.122 +seed=2
 
 # encoder and decoder in Icarus, the search in Verilator (every eighth previous code)
 rtl-tests: build/rtl/tb_codec build/rtl/search/tb_search

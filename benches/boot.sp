@@ -1,4 +1,4 @@
-boot_switch: on-resistance, settling, hold leakage, energy, cold start, pedestal, stress
+boot_switch: on-resistance, settling, hold leakage, energy, cold start, pedestal, stress, top-plate capacitance
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * One copy of the switch for each case, all in one transient
@@ -107,6 +107,20 @@ ccomparator_n out_n vss 6f
 
 xpedestal_outer source_pedestal1 source_pedestal3 out_pedestal1 out_pedestal3 sample_edge avdd logic 0 pedestal
 xpedestal_middle source_pedestal2 source_pedestal2 out_pedestal2 out_pedestal_spare sample_edge avdd logic 0 pedestal
+
+* top-plate capacitance: a switch alone in hold, its top plate biased through 1 Gohm, at the
+* 0.47 V (the level of the junction estimate) and at mid-rail; AC current in, C = imag(I / V) / (2 pi f)
+.param top_low = 0.47
+vcap_sample cap_sample 0 0
+vcap_in cap_in 0 {vdd/2}
+vcap_low cap_low_bias 0 {top_low}
+vcap_mid cap_mid_bias 0 {vdd/2}
+xcap_low cap_in cap_low cap_sample avdd 0 boot_switch
+xcap_mid cap_in cap_mid cap_sample avdd 0 boot_switch
+rcap_low cap_low_bias cap_low 1g
+rcap_mid cap_mid_bias cap_mid 1g
+icap_low 0 cap_low dc 0 ac 1
+icap_mid 0 cap_mid dc 0 ac 1
 
 iron1 0 out_ron1 pwl(0 0 1.5u 0 1.501u {ron_step} 2.46u {ron_step} 2.461u 0)
 iron2 0 out_ron2 pwl(0 0 1.5u 0 1.501u {ron_step} 2.46u {ron_step} 2.461u 0)
@@ -251,6 +265,13 @@ foreach case $cases energy pedestal1 pedestal2 pedestal3 pedestal4
   end
 end
 write boot_stress.raw $stress_vectors
+
+* top-plate capacitance in hold, after the transient's figures: ac changes the current plot
+ac lin 1 1meg 1meg
+let top_plate_ff = imag(1 / v(cap_low)) / (2 * pi * 1e6) * 1e15
+let top_plate_mid_ff = imag(1 / v(cap_mid)) / (2 * pi * 1e6) * 1e15
+echo top_plate_ff = $&top_plate_ff
+echo top_plate_mid_ff = $&top_plate_mid_ff
 rusage all
 .endc
 .end

@@ -48,7 +48,6 @@ vac_up_b1 up_b1 up_b1_drive dc 0 ac 0
 vac_up_bx up_bx up_bx_drive dc 0 ac 0
 xup_array top_n up_b9a up_b9b up_b8a up_b8b up_b7a up_b7b up_b6a up_b6b up_b5a up_b5b up_b4a up_b4b up_b3a up_b3b up_b2a up_b2b up_b1 up_bx 0 cdac_array
 croute_up top_n 0 2.4f  $ route to the comparator and switches, outside the array
-ccomparator_up top_n 0 6f
 rsource_up cm_source up_input 1k
 xswitch_up up_input top_n 0 avdd 0 boot_switch  $ in hold, the top plate's only DC path
 
@@ -92,7 +91,10 @@ vac_down_b1 down_b1 down_b1_drive dc 0 ac 0
 vac_down_bx down_bx down_bx_drive dc 0 ac 0
 xdown_array top_p down_b9a down_b9b down_b8a down_b8b down_b7a down_b7b down_b6a down_b6b down_b5a down_b5b down_b4a down_b4b down_b3a down_b3b down_b2a down_b2b down_b1 down_bx 0 cdac_array
 croute_down top_p 0 2.4f
-ccomparator_down top_p 0 6f
+
+* comparator in reset across both top plates, as in the macro
+xcomparator top_p top_n avdd 0 0 decision avdd avdd 0 comparator
+cdecision decision 0 2f
 rsource_down cm_source down_input 1k
 xswitch_down down_input top_p 0 avdd 0 boot_switch
 

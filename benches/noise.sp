@@ -18,6 +18,9 @@
 .param vcm={vdd/2}
 .csparam vdd_c={vdd}
 .options sparse
+* Gear: with the extracted comparator, trapezoidal integration stalls in the first
+* picosecond of the transient under ngspice's HSPICE compatibility mode.
+.options method=gear
 
 xdut inp inn clk comp_en 0 decision avdd avdd 0 comparator
 
@@ -45,6 +48,12 @@ lhold_p xdut.outp 0 1e6
 lhold_n xdut.outn 0 1e6
 chold_p xdut.outp 0 1e-18
 chold_n xdut.outn 0 1e-18
+
+* AC current probes for the node capacitances; open in every other analysis
+iprobe_fp 0 xdut.fp dc 0 ac 0
+iprobe_fn 0 xdut.fn dc 0 ac 0
+iprobe_outp 0 xdut.outp dc 0 ac 0
+iprobe_outn 0 xdut.outn dc 0 ac 0
 
 .ic v(xdut.q)=0 v(xdut.q_b)={vdd}
 
@@ -136,6 +145,36 @@ alter vbias_n dc = $vdd_c
 ac lin 1 1e6 1e6
 let cin_ff = imag(-i(vdiff))/(2*pi*1e6)*1e15
 echo "cin_ff = $&cin_ff"
+
+* Capacitance on fp, fn, outp and outn in reset, from 1 A injected into each in turn:
+* C = imag(1/Z)/(2 pi f). The differences come from the vectors themselves, because an
+* echoed figure keeps only six digits.
+alter @vdiff[acmag] = 0
+alter @iprobe_fp[acmag] = 1
+ac lin 1 1e6 1e6
+let fp_cap_ff = imag(1/v(xdut.fp))/(2*pi*1e6)*1e15
+echo "fp_cap_ff = $&fp_cap_ff"
+set fp_plot = $curplot
+alter @iprobe_fp[acmag] = 0
+alter @iprobe_fn[acmag] = 1
+ac lin 1 1e6 1e6
+let fn_cap_ff = imag(1/v(xdut.fn))/(2*pi*1e6)*1e15
+echo "fn_cap_ff = $&fn_cap_ff"
+let fp_less_fn_af = ({$fp_plot}.fp_cap_ff - fn_cap_ff)*1e3
+echo "fp_less_fn_af = $&fp_less_fn_af"
+alter @iprobe_fn[acmag] = 0
+alter @iprobe_outp[acmag] = 1
+ac lin 1 1e6 1e6
+let outp_cap_ff = imag(1/v(xdut.outp))/(2*pi*1e6)*1e15
+echo "outp_cap_ff = $&outp_cap_ff"
+set outp_plot = $curplot
+alter @iprobe_outp[acmag] = 0
+alter @iprobe_outn[acmag] = 1
+ac lin 1 1e6 1e6
+let outn_cap_ff = imag(1/v(xdut.outn))/(2*pi*1e6)*1e15
+echo "outn_cap_ff = $&outn_cap_ff"
+let outp_less_outn_af = ({$outp_plot}.outp_cap_ff - outn_cap_ff)*1e3
+echo "outp_less_outn_af = $&outp_less_outn_af"
 rusage all
 .endc
 .end

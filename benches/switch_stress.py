@@ -60,7 +60,8 @@ def device_pairs(path, cell):
 
     MOSFETs give their drain, gate and source pairwise. The bulk is left out: its pairs are
     reverse junctions, or the gate over an inverted channel, where the oxide sees the channel
-    and not the substrate. Resistors and capacitors give their two terminals.
+    and not the substrate. Kit resistors and capacitors give their two terminals. Plain R and
+    C elements are an extracted netlist's wiring, across inter-metal oxide, and give none.
     """
     if not os.path.isfile(path):
         raise StressError(f"{path}: no such file")
@@ -89,7 +90,7 @@ def device_pairs(path, cell):
         if keyword[0] == "x" and models:
             nets, model = words[1:models[0]], words[models[0]]
         elif keyword[0] in "rc":
-            nets, model = words[1:3], keyword[0]
+            continue
         elif keyword[0] == "m":
             nets, model = words[1:5], "fet"
         else:

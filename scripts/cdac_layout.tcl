@@ -311,7 +311,7 @@ if {[catch {
 
     file mkdir $out_dir
     cd $out_dir
-    file delete -force {*}[glob -nocomplain *.mag *.gds]
+    file delete -force cdac_array.gds {*}[glob -nocomplain *.mag]
     drc off
     load cdac_array -silent
     draw

@@ -145,6 +145,19 @@ def test_pairs_of_the_cell():
     ])
 
 
+def test_wiring_of_an_extracted_cell_is_not_a_pair(tmp_path):
+    assert sorted(switch_stress.device_pairs(CASES / "extracted.spice", "boot_switch")) == \
+        sorted(switch_stress.device_pairs(CASES / "cell.spice", "boot_switch"))
+    vectors = quiet_case("hold")
+    vectors["hold__gate"] = pulse(2.5, 20, 180)  # gate to vss over 1.98 V through the wiring capacitor
+    vectors["hold__out"] = vectors["hold__gate"]  # gate to out stays at 0 V
+    vectors["hold__inner"] = pulse(2.5, 20, 180)
+    vectors["hold__in"] = pulse(2.5, 20, 180)
+    result, figures = run(write_raw(tmp_path / "stress.raw", vectors), CASES / "extracted.spice")
+    assert result.returncode == 0, result.stderr
+    assert figures["overstress_ns"] == 0
+
+
 def test_missing_raw_file_fails(tmp_path):
     result, figures = run(tmp_path / "none.raw", CASES / "cell.spice")
     assert result.returncode == 1

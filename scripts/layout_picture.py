@@ -1,4 +1,4 @@
-"""PNG of the drawn cdac_array, with the kit's layer colours."""
+"""PNG of a drawn cell, with the kit's layer colours."""
 
 import os
 import sys
@@ -11,11 +11,11 @@ HEIGHT = 800
 
 def main(arguments):
     if len(arguments) != 2:
-        print("usage: cdac_layout_picture.py LAYOUT.gds PICTURE.png", file=sys.stderr)
+        print("usage: layout_picture.py LAYOUT.gds PICTURE.png", file=sys.stderr)
         return 2
     layout, picture = arguments
     if not os.path.isfile(layout):
-        print(f"cdac_layout_picture: no layout at {layout}", file=sys.stderr)
+        print(f"layout_picture: no layout at {layout}", file=sys.stderr)
         return 1
     view = lay.LayoutView()
     view.load_layout(layout, 0)

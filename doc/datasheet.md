@@ -150,4 +150,4 @@ One CDAC array as drawn (Magic, 201.8 um x 140.7 um):
 
 The plots are drawn by `make plots` from the run folders of `make signoff`: model/plot_linearity.py,
 doc/plots/charge_vs_code.py, doc/plots/wake.py and doc/plots/power.py; the layout picture by
-`make layout-picture` (scripts/cdac_layout_picture.py).
+`make layout-picture` (scripts/layout_picture.py).

@@ -74,7 +74,7 @@ The idle current is the average over four clock periods that start 1 us after co
 
 `benches/comparator.sp` runs 26 clock cycles in one transient. The top plates are driven through 1 kohm onto 15 pF, and clk and comp_en through 1 kohm with 1 ns edges. The cases are +/-0.25 LSB (0.585 mV) at 0.81 V, AVDD/2 and 0.99 V, +/-600 mV at AVDD/2, the top plates at the ends of their range (0.21 and 1.59 V, and 0.99/1.59, 0.21/0.81 in both orders), small inputs right after large ones of the other sign, six cycles with comp_en low and the inputs set to flip the result, and two small cases after the idle. Expected results alternate, so every cycle must move `decision`. A case is wrong if `decision` is wrong 245 ns after the firing edge or 495 ns after it. Energy is the charge from the supply source over the 18 enabled cycles, times the supply. With inp and inn swapped in the bench the count becomes 26, and the decision time runs to the next cycle.
 
-`benches/noise.sp` gives an estimate from .noise, as its comments describe. A transient fires the comparator with +0.25 LSB and measures the integration time T, from eval rising until the latch outputs together reach 10% of AVDD, and the level of fp and fn at T/2. The first stage is then pinned at that level through 1e9 H inductors with the clock held in evaluate, and the density referred to the differential input is weighted by sinc^2(pi f T) and integrated from 1 kHz. `white_uv_rms` is the plain estimate (density near 1/(2T) times the square root of 1/(2T)), and the difference from `input_uv_rms` is mostly flicker noise. The estimate leaves out the reset noise sampled on fp and fn, the latch's own noise and the current step at the start of evaluation.
+`benches/noise.sp` gives an estimate from .noise, as its comments describe. A transient fires the comparator with +0.25 LSB and measures the integration time T, from eval rising until the latch outputs together reach 10% of AVDD, and the level of fp and fn at T/2. The first stage is then pinned at that level through 1e9 H inductors with the clock held in evaluate, and the density referred to the differential input is weighted by sinc^2(pi f T) and integrated from 1 kHz. `white_uv_rms` is the plain estimate (density near 1/(2T) times the square root of 1/(2T)), and the difference from `input_uv_rms` is mostly flicker noise. The estimate leaves out the reset noise sampled on fp and fn, the latch's own noise and the current step at the start of evaluation. In reset the bench also drives 1 A at 1 MHz into fp, fn, outp and outn in turn and prints each node's capacitance, imag(1/Z)/(2 pi f), and the differences fp less fn and outp less outn. It integrates with gear (note "comparator: noise bench stalled at the start with the extracted cell").
 
 ## Crossings
 
@@ -104,7 +104,79 @@ The input pair is 1 um^2 a device, set by the 6 fF input capacitance budget of t
 
 `benches/pd_decay.sp` holds 16 copies of the comparator with its power_down header, the clock, enable and PD buffers and a kit buffer on `decision` as the logic's first gate, each on its own AVDD source. cmp_supply starts by .ic at eight levels from AVDD to 0, with the latch holding 1 in eight copies and 0 in the others, and PD high with CLK running. The worst AVDD current of a copy is 17.4 nA at tt, 13.4 nA at ss_cold and 38.4 nA at ff_hot, mostly the clock buffer (`signoff sim signoff/neve_sar.toml pd_decay --corner tt,ss_cold,ff_hot`, schematic). The same bench gave 22.7 uA at ff_hot on the first circuit, whose output inverter sat on the switched rail.
 
+## Layout
+
+`scripts/comparator_layout.tcl` draws the cell in Magic from the kit's device generators (`make build/layout/comparator.gds`), wired with straight li, met1, met2 and met3. Every device keeps its schematic size. The cell is 17.7 um x 24.5 um, 436.7 um^2 as signoff measures it (comparator.area_um2). It is drawn in rows, mirrored about a vertical axis with the p side on the left, from the bottom:
+
+| Rows | Devices |
+|---|---|
+| vss rail, row A | xlimit (15 um long, across the cell) and xtail |
+| substrate ring | the input pair as a cross-quad, two rows of dummy, finger, finger, dummy; xcap_p and xcap_n outside the ring, left and right |
+| vss rail, row D | xlatch_rp, xlatch_np, xlatch_nn, xlatch_rn |
+| row E, supply n-well | xpre_p, xlatch_ip, xlatch_pp and their mirror images |
+| supply rail with n-tap | |
+| rows F and G | clock gate on the left, SR latch in the middle (reset half left, set half right), output NOR on the right with its PMOS in an n-well of its own on avdd |
+| vss rail | |
+
+Each input device is two fingers of 2/0.25 um on opposite corners of the quad, so xin_p and xin_n share one centroid; the four dummies have gate, drain and source on vss and LVS drops them. Each terminal has a met1 stub to a met2 track beside its row, and met3 verticals join the rows. fp, fn, outp and outn are mirror images of each other in layers and lengths, except where they cross: the drains cross once in the quad and the latch outputs once between rows D and E, each on two adjacent tracks. The latch crossing lies between two vss shields, which keep eval and eval_b off the latch outputs.
+
+![Comparator layout](comparator_layout.png)
+
+The ports are met3 labels in the schematic's order:
+
+| Port | Where |
+|---|---|
+| inp, inn | met3 verticals over the quad, x = -1.3 and +1.3 um |
+| clk, comp_en, pd | met3 pads on the gate columns of the clock gate and the output NOR, near the top |
+| decision | met3 vertical at x = 4.8 um in the logic rows |
+| supply, vss | met3 verticals at x = -6.3 and +7.8 um, from the bottom rail up |
+| avdd | met3 pad on the avdd n-tap, right of the logic rows |
+
+### Checks and extracted figures
+
+`signoff run signoff/comparator.toml -j 3` ends in SIGNOFF PASS: no DRC violation in KLayout or Magic, LVS matches with 36 devices and 9 ports, extraction gives 68.2 fF of wiring capacitance (comparator.wiring_fF), comparator_noise is met at all three corners on the extracted cell, and the planted fault (one finger of xin_p with its drain on the fn track) is caught by LVS.
+
+The noise bench prints the node capacitances in reset. From the same run, with the schematic's values from `signoff sim signoff/neve_sar.toml noise --corner tt,ss_cold,ff_hot` for comparison:
+
+| Capacitance in reset | tt | ss_cold | ff_hot | Schematic, tt |
+|---|---|---|---|---|
+| input, each (fF) | 5.93 | 5.91 | 5.96 | 3.59 |
+| fp (fF) | 52.05 | 48.87 | 55.06 | 44.82 |
+| fn (fF) | 52.01 | 48.83 | 55.02 | 44.82 |
+| fp less fn (aF) | 42.4 | 46.0 | 39.3 | 0.0 |
+| outp (fF) | 9.24 | 9.33 | 9.19 | 3.67 |
+| outn (fF) | 9.03 | 9.12 | 8.96 | 3.67 |
+| outp less outn (aF) | 212 | 205 | 228 | 0.0 |
+
+Noise on the extracted comparator, same run:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| input-referred noise (uV rms), limit 600 | 228.8 | 199.1 | 284.7 |
+| white estimate (uV rms) | 178.0 | 151.1 | 235.2 |
+| integration time (ns) | 46.7 | 94.4 | 23.6 |
+| gm of one input device (uS) | 17.8 | 11.2 | 22.3 |
+| gm/Id of the input pair (1/V) | 23.2 | 25.4 | 20.6 |
+| input density near 1/(2T) (nV/rtHz) | 54.4 | 65.6 | 51.1 |
+
+The wiring adds 7.2 fF to fp and fn at tt, which lengthens the integration from 33.7 to 46.7 ns and lowers the noise from 252 to 229 uV. The latch outputs carry 5.6 fF of wiring, mostly their met3 verticals to the SR latch.
+
+The comparator and offset benches were also run once on the extracted cell, outside signoff, from a configuration that copies signoff/comparator.toml, adds those two benches and lists boot_switch as a schematic (`signoff sim CONFIG comparator --corner tt,ss_cold,ff_hot` and `signoff sim CONFIG offset --corner tt --samples 0`):
+
+| Figure | tt | ss_cold | ff_hot | Schematic, tt |
+|---|---|---|---|---|
+| decision time at 0.25 LSB, slowest case (ns) | 71.6 | 108.6 | 46.4 | 52.1 |
+| energy per decision (fJ) | 434 | 324 | 613 | 279 |
+| wrong decisions | 0 | 0 | 0 | 0 |
+| offset without mismatch (mV) | 0.27 | | | 0.0009 |
+
+The decision time stays within the 150 ns target at ss_cold. At 434 fJ and about 5 decisions a conversion the comparator draws about 136 nW at tt, within its 0.25 uW share. The offset without mismatch comes from what is not mirrored, chiefly the latch outputs' coupling to eval and eval_b in the logic rows; it is 0.12 LSB, against a sigma of 4.54 mV from mismatch. Without the shields about the latch crossing, the extracted comparator resolved every 0.25 LSB case to 0 (note "comparator: latch outputs kicked apart by the clocks"), and with the inputs' verticals run down to the cell's edge the input took 6.86 fF (note "comparator: input capacitance of the input wiring").
+
+### Offset against input capacitance
+
+The input pair stays at 4/0.25 um, 1 um^2 a device. Its offset sigma is 4.54 mV over 20 draws at tt (Offset, above). A sigma of one LSB, 2.34 mV, needs (4.54 / 2.34)^2 = 3.8 times the gate area, and the input capacitance grows with it: about 3.8 x 3.59 fF from the devices instead of 3.59 fF, about 10 fF more on each top plate. The top plate's parasitic is already over the specification's 20 fF budget: the array's 9.7 fF, the 2.4 fF route, the sampling switch's 8.0 fF and now the drawn comparator's 5.9 fF add up to about 26 fF. The search tolerates the present offset (tests/rtl/tb_search.sv runs with +/-5.81 LSB), so the pair keeps its size and the offset stays untrimmed.
+
 ## Not covered yet
 
-- The comparator has no layout, so all figures are from the schematic with no wire loads inside the cell.
+- The macro's configuration still simulates the comparator's schematic, with no wire loads inside the cell; the Layout section gives the extracted cell's figures.
 - The noise figure leaves out the terms named above.
