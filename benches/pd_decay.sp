@@ -20,7 +20,7 @@ vtop_p top_p 0 1.59
 vtop_n top_n 0 0.21
 
 .subckt domain clk pd low top_p top_n avdd vss
-xbclk    clk vss vss avdd avdd clk_cmp  sky130_fd_sc_hd__buf_1
+xgclk    clk pd  vss vss avdd avdd clk_cmp  sky130_fd_sc_hd__or2_1
 xbpd     pd  vss vss avdd avdd pd_cell  sky130_fd_sc_hd__buf_1
 xbenable low vss vss avdd avdd comp_en  sky130_fd_sc_hd__buf_1
 xcmp top_p top_n clk_cmp comp_en pd_cell decision cmp_supply avdd vss comparator

@@ -50,7 +50,9 @@ xbd17 line19 vss vss avdd avdd down17 sky130_fd_sc_hd__buf_1
 xbsample line_sample   vss vss avdd avdd sample   sky130_fd_sc_hd__buf_1
 xbenable line_comp_en  vss vss avdd avdd comp_en  sky130_fd_sc_hd__buf_1
 xbfast   line_vcm_fast vss vss avdd avdd vcm_fast sky130_fd_sc_hd__buf_1
-xbclk    clk           vss vss avdd avdd clk_cmp  sky130_fd_sc_hd__buf_1
+* comparator clock held high in power-down: the comparator stays in reset and its clock
+* gate no longer charges the drawn clk wiring from AVDD on every edge
+xgclk    clk pd        vss vss avdd avdd clk_cmp  sky130_fd_sc_hd__or2_1
 xbpd     pd            vss vss avdd avdd pd_cell  sky130_fd_sc_hd__buf_1
 
 * bottom-plate drivers

@@ -305,3 +305,33 @@ Open items found while building
        and only it sees CLK. 32.0 nA at tt (OpenSTA) in the CI run of 6fc41ae; at ff_hot the
        logic's leakage, 249 nA, keeps logic_pd_current_hot open (signoff/pending).
      - flow bench ``pd_current_na`` (row logic_pd_current) and ``pd_current_hot_na``
+   * - serious
+     - The first drawing of the comparator crossed its latch outputs on tracks beside eval
+       and eval_b, which switch in opposite directions at the firing edge; extracted, the
+       latch left reset already tipped, and outn won every cycle, also with fp 2.7 mV below
+       fn.
+     - Fixed: the crossing lies between two vss shields and the latch verticals moved away
+       from the clock gate (doc/notes). Offset without mismatch 0.27 mV at tt.
+     - comparator rows of signoff/neve_sar.toml on the extracted cell (dc, sequence, offset);
+       the comparator bench on the extracted cell, run outside sign-off
+   * - minor
+     - Each top plate carries 28 to 29 fF to fixed nodes with the comparator and the switch
+       drawn, against the architecture's 20 fF: the drawn switch adds 10 to 11 fF against
+       the 8.0 fF junction estimate and the comparator's input 5.9 fF against 3.6 fF.
+     - Open (row top_plate_parasitic in signoff/pending). The DC rows hold with it; a
+       smaller switch is bounded by the gate-stress fix (doc/notes).
+     - top_plate bench (row top_plate_parasitic); dc and sequence rows
+   * - minor
+     - The drawn sampling switch takes 503 fJ a sample from AVDD at tt against 232 fJ on the
+       schematic: the wiring of the minimum-size hold-edge chain slows it, and xpgate_up
+       fights xpgate_start longer at the start of track.
+     - Open; 31 nW a switch at 62.5 kS/s, inside the step_power row. Stronger chain devices
+       or a chain placed beside its loads would take most of it back (doc/notes).
+     - boot bench ``energy_fj`` in signoff/boot_switch.toml
+   * - minor
+     - The offset sigma over 20 draws at tt is 8.09 mV on the extracted comparator against
+       4.54 mV on the schematic; the kit's threshold mismatch puts both near 6 to 7 mV, so
+       the schematic's figure was a low draw. The stretch rows for the offset are missed.
+     - Kept: a sigma of one LSB needs 12 times the pair's area and about 40 fF more on each
+       top plate. The search runs with mean plus 3 sigma of the extracted run (11.03 LSB).
+     - offset bench (stretch rows); ``make rtl-tests``

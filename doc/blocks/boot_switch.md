@@ -150,7 +150,8 @@ The top-plate capacitance is 3.6 fF over the estimate of 8.0 fF at ff_hot (10.9 
 The coupling from the middle stripe to the outer ones is 1.57 fF against 2.34 fF on the
 first floorplan; the rest is the stripes' li side by side at the generator's 0.48 um pitch,
 0.74 fF to ground, 0.21 fF to the gate and a middle diffusion a little larger than the
-schematic's (the note "boot_switch: top-plate capacitance of the drawn switch"). With the
-array's 9.7 fF, the 2.4 fF route and the comparator's 3.6 fF, each top plate would carry
-about 27 fF against the architecture's 20 fF; the macro's dc rows have not been run with the
-drawn switch.
+schematic's (the note "boot_switch: top-plate capacitance of the drawn switch"). In the
+macro each top plate carries the switch's part with the extracted array's 9.7 fF, the drawn
+comparator's 5.9 fF and the 2.4 fF route, 28 to 29 fF in all against the architecture's
+20 fF (top_plate bench of signoff/neve_sar.toml; the row top_plate_parasitic stands in
+signoff/pending).

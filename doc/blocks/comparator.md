@@ -49,7 +49,7 @@ The limiter is at 15 um because the ss model of nfet_01v8 at W = 0.42 um fails i
 
 ## Results
 
-All figures are from the schematic, run with `signoff sim signoff/neve_sar.toml comparator noise --corner tt,ss_cold,ff_hot`.
+The figures in this section are from the schematic, run with `signoff sim signoff/neve_sar.toml comparator noise --corner tt,ss_cold,ff_hot` before the cell was drawn (the same command with `--schematic` now). The Layout section below gives the extracted cell's.
 
 | Figure | Bench | tt | ss_cold | ff_hot | Target |
 |---|---|---|---|---|---|
@@ -91,14 +91,15 @@ Both benches were also run once at crossings of the specification's ranges, outs
 
 `benches/offset.sp` finds the input-referred offset at AVDD/2 by a binary search of the differential input: each step is one firing from reset, and 16 halvings of +/-60 mV leave 2 uV. signoff runs it on 20 fixed-seed mismatch draws at tt. The specification sets no limit on the untrimmed offset; the rows comparator_offset and comparator_offset_3sigma print it against a design target of 6 LSB (14 mV) and gate nothing.
 
-| Figure | Value | Run |
-|---|---|---|
-| sigma over 20 draws | 4.54 mV (1.9 LSB) | `signoff sim signoff/neve_sar.toml offset --corner tt --samples 20` |
-| worst draw | 9.61 mV (4.1 LSB) | same |
-| three sigma about the mean | 13.9 mV (5.9 LSB) | same |
-| without mismatch | 0.9 uV | same, `--samples 0` |
+| Figure | Schematic | Extracted cell | Run |
+|---|---|---|---|
+| mean over 20 draws | 0.26 mV | 1.55 mV | `signoff sim signoff/neve_sar.toml offset --corner tt` (`--schematic` for the schematic) |
+| sigma over 20 draws | 4.54 mV (1.9 LSB) | 8.09 mV (3.5 LSB) | same |
+| worst draw | 9.61 mV (4.1 LSB) | 14.49 mV (6.2 LSB) | same |
+| mean plus three sigma | 13.9 mV (5.9 LSB) | 25.8 mV (11.0 LSB) | same |
+| without mismatch | 0.9 uV | 0.27 mV | same, `--samples 0`; the extracted figure from the run of the Layout section |
 
-The input pair is 1 um^2 a device, set by the 6 fF input capacitance budget of the top plate, and it dominates the offset. The offset shifts every decision of a conversion alike, because the two arrays move the top plates in opposite directions and their common mode stays at the sampled one. tests/rtl/tb_search.sv runs the search with +/-3 sigma of offset and the worst noise estimate, and every code stays within 1 LSB of the offset-shifted ideal.
+The input pair is 1 um^2 a device, set by the 6 fF input capacitance budget of the top plate, and it dominates the offset. The offset shifts every decision of a conversion alike, because the two arrays move the top plates in opposite directions and their common mode stays at the sampled one. tests/rtl/tb_search.sv runs the search with the extracted cell's mean plus 3 sigma of offset and its worst noise estimate, and every code stays within 1 LSB of the offset-shifted ideal. On the extracted cell the stretch rows are missed: the worst draw is 14.49 mV and the mean plus 3 sigma 25.8 mV against the 14 mV target.
 
 ## Power-down
 
@@ -170,13 +171,12 @@ The comparator and offset benches were also run once on the extracted cell, outs
 | wrong decisions | 0 | 0 | 0 | 0 |
 | offset without mismatch (mV) | 0.27 | | | 0.0009 |
 
-The decision time stays within the 150 ns target at ss_cold. At 434 fJ and about 5 decisions a conversion the comparator draws about 136 nW at tt, within its 0.25 uW share. The offset without mismatch comes from what is not mirrored, chiefly the latch outputs' coupling to eval and eval_b in the logic rows; it is 0.12 LSB, against a sigma of 4.54 mV from mismatch. Without the shields about the latch crossing, the extracted comparator resolved every 0.25 LSB case to 0 (note "comparator: latch outputs kicked apart by the clocks"), and with the inputs' verticals run down to the cell's edge the input took 6.86 fF (note "comparator: input capacitance of the input wiring").
+The decision time stays within the 150 ns target at ss_cold. At 434 fJ and about 5 decisions a conversion the comparator draws about 136 nW at tt, within its 0.25 uW share. The offset without mismatch comes from what is not mirrored, chiefly the latch outputs' coupling to eval and eval_b in the logic rows; it is 0.12 LSB, against a sigma of 8.09 mV from mismatch (Offset, above). Without the shields about the latch crossing, the extracted comparator resolved every 0.25 LSB case to 0 (note "comparator: latch outputs kicked apart by the clocks"), and with the inputs' verticals run down to the cell's edge the input took 6.86 fF (note "comparator: input capacitance of the input wiring").
 
 ### Offset against input capacitance
 
-The input pair stays at 4/0.25 um, 1 um^2 a device. Its offset sigma is 4.54 mV over 20 draws at tt (Offset, above). A sigma of one LSB, 2.34 mV, needs (4.54 / 2.34)^2 = 3.8 times the gate area, and the input capacitance grows with it: about 3.8 x 3.59 fF from the devices instead of 3.59 fF, about 10 fF more on each top plate. The top plate's parasitic is already over the specification's 20 fF budget: the array's 9.7 fF, the 2.4 fF route, the sampling switch's 8.0 fF and now the drawn comparator's 5.9 fF add up to about 26 fF. The search tolerates the present offset (tests/rtl/tb_search.sv runs with +/-5.81 LSB), so the pair keeps its size and the offset stays untrimmed.
+The input pair stays at 4/0.25 um, 1 um^2 a device, drawn as two fingers of 2/0.25 um a side. Over the offset bench's 20 draws at tt its offset sigma was 4.54 mV on the schematic and 8.09 mV on the extracted cell; the kit's threshold mismatch puts the true figure near 6 to 7 mV, and twenty draws fix a sigma only to about 16 % (note "comparator: offset sigma on the drawn cell"). A sigma of one LSB, 2.34 mV, would need about (8.09 / 2.34)^2 = 12 times the gate area, and the input capacitance grows with it: some 40 fF more on each top plate from the devices alone. The top plate already carries 28 to 29 fF against the architecture's 20 fF budget (the array's 9.7 fF, the drawn switch's 10 to 11 fF, this cell's 5.9 fF and the 2.4 fF route; the top_plate bench), and each 20 fF costs about 0.6 LSB of gain error at 7/8 of full scale. The search tolerates the present offset: tests/rtl/tb_search.sv runs with mean plus 3 sigma of the extracted run, +/-11.03 LSB, and every code stays within 1 LSB of the offset-shifted ideal in both modes (`make rtl-tests`). The pair keeps its size and the offset stays untrimmed; the price is an offset error of up to about 11 LSB, which the specification does not bound.
 
 ## Not covered yet
 
-- The macro's configuration still simulates the comparator's schematic, with no wire loads inside the cell; the Layout section gives the extracted cell's figures.
 - The noise figure leaves out the terms named above.
