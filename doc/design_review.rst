@@ -335,3 +335,12 @@ Open items found while building
      - Kept: a sigma of one LSB needs 12 times the pair's area and about 40 fF more on each
        top plate. The search runs with mean plus 3 sigma of the extracted run (11.03 LSB).
      - offset bench (stretch rows); ``make rtl-tests``
+   * - minor
+     - With CLK running in power-down, the kit buffer that drove the comparator's clock
+       toggled on AVDD at 2 MHz and charged the comparator's clock inputs, about 95 % of
+       the analog power-down current (39.6 nA of AVDD plus VREF at ff_hot with the drawn
+       comparator's clock wiring).
+     - Fixed: a kit OR gate with PD drives the comparator's clock and holds it high (reset)
+       in power-down.
+     - pd bench (rows pd_current and pd_current_hot_typical) and pd_decay bench
+       (row pd_decay_current)

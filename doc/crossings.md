@@ -15,9 +15,9 @@ Benches: boot. Corner: ss_cold. signoff exit status: 0.
 | longest time any terminal pair of the sampling switch spends above 1.98 V, full-scale input steps at the lowest allowed source impedance | at most 1 | 0 | ns | ss_cold | 0 | 0 | met on the schematic |
 
 ```
-boot ss_cold: before=-1.5428e-08..1.59, after=0.0063273..1.5889, ron_1=632.73, ron_2=638.61, ron_3=643.99, ron_4=648.89, ron_5=651.18, ron_ohm=651.18, settle_rise_ns=303.88, settle_fall_ns=302.62, settle_ns=303.88, start=0.20902..1.589, drift_end=-1.2743..-0.14343, hold_drift_1=0.14343, hold_drift_2=1.2621, hold_drift_3=1.2743, hold_drift_4=0.14854, hold_leak_uv=1.2743, charge=-1.1179e-13, energy_fj=181.1, hold_current=-1.7255e-11, pd_leak_na=0.017255, cold_error=-1.5426e-08, cold_start_error_mv=1.5426e-05, pedestal_mv_1=-0.9744, pedestal_mv_2=-1.0154, pedestal_mv_3=-1.053, pedestal_spread_mv=0.0786, overstress_ns=0, stress_peak_v=1.8265 and 1 more
+boot ss_cold: before=-1.7258e-08..1.59, after=0.0063571..1.5889, ron_1=635.71, ron_2=643.4, ron_3=651.19, ron_4=659.22, ron_5=663.37, ron_ohm=663.37, settle_rise_ns=306.24, settle_fall_ns=303.06, settle_ns=306.24, start=0.209..1.5889, drift_end=-2.1461..-0.24775, hold_drift_1=0.24775, hold_drift_2=2.1461, hold_drift_3=1.443, hold_drift_4=0.25268, hold_leak_uv=2.1461, charge=-2.4844e-13, energy_fj=402.47, hold_current=-1.7255e-11, pd_leak_na=0.017255, cold_error=-1.7257e-08, cold_start_error_mv=1.7257e-05, pedestal_mv_1=-0.9909, pedestal_mv_2=-1.0317, pedestal_mv_3=-1.082, pedestal_spread_mv=0.0911, top_plate_ff=12.173, top_plate_mid_ff=11.397 and 3 more
 row switch_stress, met on the schematic: 0 ns (at most 1) at ss_cold
-Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, boot_switch, sky130_fd_sc_hd__buf_1; runs in build/crossings/boot_slow_cold/spec
+Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_1; runs in build/crossings/boot_slow_cold/spec
 ```
 
 ## boot_fast_hot_low_supply
@@ -29,9 +29,9 @@ Benches: boot. Corner: ff_hot, at vdd=1.62. signoff exit status: 0.
 | longest time any terminal pair of the sampling switch spends above 1.98 V, full-scale input steps at the lowest allowed source impedance | at most 1 | 0 | ns | ff_hot vdd=1.62 | 0 | 0 | met on the schematic |
 
 ```
-boot ff_hot vdd=1.62: before=-7.2555e-08..1.59, after=0.005159..1.5886, ron_1=515.9, ron_2=520.57, ron_3=524.39, ron_4=527.43, ron_5=528.69, ron_ohm=528.69, settle_rise_ns=224.2, settle_fall_ns=222.58, settle_ns=224.2, start=0.20868..1.5886, drift_end=-1.2625..-0.46563, hold_drift_1=0.46563, hold_drift_2=1.2334, hold_drift_3=1.2625, hold_drift_4=0.47372, hold_leak_uv=1.2625, charge=-1.149e-13, energy_fj=186.14, hold_current=-6.0751e-11, pd_leak_na=0.060751, cold_error=-7.2554e-08, cold_start_error_mv=7.2554e-05, pedestal_mv_1=-1.3137, pedestal_mv_2=-1.3703, pedestal_mv_3=-1.423, pedestal_spread_mv=0.1093, overstress_ns=0, stress_peak_v=1.8921 and 1 more
+boot ff_hot vdd=1.62: before=-7.4045e-08..1.59, after=0.0051868..1.5885, ron_1=518.68, ron_2=525, ron_3=530.93, ron_4=536.59, ron_5=539.34, ron_ohm=539.34, settle_rise_ns=225.4, settle_fall_ns=224.07, settle_ns=225.4, start=0.20867..1.5885, drift_end=-2.9791..-0.6672, hold_drift_1=0.69756, hold_drift_2=2.9791, hold_drift_3=2.5284, hold_drift_4=0.66721, hold_leak_uv=2.9791, charge=-2.4824e-13, energy_fj=402.14, hold_current=-6.0752e-11, pd_leak_na=0.060752, cold_error=-7.4045e-08, cold_start_error_mv=7.4045e-05, pedestal_mv_1=-1.3227, pedestal_mv_2=-1.4022, pedestal_mv_3=-1.453, pedestal_spread_mv=0.1303, top_plate_ff=10.88, top_plate_mid_ff=10.292 and 3 more
 row switch_stress, met on the schematic: 0 ns (at most 1) at ff_hot vdd=1.62
-Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, boot_switch, sky130_fd_sc_hd__buf_1; runs in build/crossings/boot_fast_hot_low_supply/spec
+Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_1; runs in build/crossings/boot_fast_hot_low_supply/spec
 ```
 
 ## passives_high_fast
@@ -40,19 +40,19 @@ Benches: boot divider driver cdac_dnl. Corner: ff_passives_high. signoff exit st
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst DNL at the MSB transitions over 20 fixed-seed mismatch draws, extracted CDAC | at most 0.8 | 0.10528 | LSB | ff_passives_high sample 6 | 0.049618 | 0.10528 | met on the schematic |
+| worst DNL at the MSB transitions over 20 fixed-seed mismatch draws, extracted CDAC | at most 0.8 | 0.10125 | LSB | ff_passives_high sample 13 | 0.03834 | 0.10125 | met on the schematic |
 | time after PD falls until VCM stays within 1 mV of its settled value, divider bench over 20 fixed-seed mismatch draws | at most 10 | 1.3428 | us | ff_passives_high sample 1 | 1.3428 | 1.3428 | met on the schematic |
-| longest time any terminal pair of the sampling switch spends above 1.98 V, full-scale input steps at the lowest allowed source impedance | at most 1 | 0.2975 | ns | ff_passives_high | 0.2975 | 0.2975 | met on the schematic |
+| longest time any terminal pair of the sampling switch spends above 1.98 V, full-scale input steps at the lowest allowed source impedance | at most 1 | 0.5826 | ns | ff_passives_high | 0.5826 | 0.5826 | met on the schematic |
 
 ```
-cdac_dnl ff_passives_high mismatch: groups_written=36, dnl_255=0.038906..0.10528(sigma 0.0167), dnl_256=-0.048312..0.00498(sigma 0.0145), dnl_511=-0.05874..0.01668(sigma 0.0237), dnl_512=-0.07648..0.00648(sigma 0.0218), dnl_767=0.038906..0.10528(sigma 0.0167), dnl_768=-0.048312..0.00498(sigma 0.0145), msb_dnl_lsb=0.049618..0.10528(sigma 0.0144)
+cdac_dnl ff_passives_high mismatch: groups_written=36, dnl_255=0.03834..0.10125(sigma 0.0174), dnl_256=-0.043836..0.010937(sigma 0.0133), dnl_511=-0.069242..0.005555(sigma 0.0251), dnl_512=-0.094476..-0.011336(sigma 0.0235), dnl_767=0.03834..0.10125(sigma 0.0174), dnl_768=-0.043836..0.010937(sigma 0.0133), msb_dnl_lsb=0.03834..0.10125(sigma 0.0165)
 divider ff_passives_high mismatch: vcm_op_v=0.98728..0.99268(sigma 0.00136), vcm_noise_nv_rthz=17.096..22.215(sigma 1.19), divider_max_node_v=2.0494..2.0509(sigma 0.000376), vcm_power_down=1.1027e-06..1.3096e-06(sigma 5.16e-08), vcm_power_down_mv=0.0011027..0.0013096(sigma 5.16e-05), vcm_settle_us=1.3428, vcm_error_mv=-2.7241..2.6829(sigma 1.36), vcm_at_100us=0.98728..0.99268(sigma 0.00136), vcm_drift_uv=-0.054752..0.043405(sigma 0.0347), vcm_precharged=0.98743..0.99282(sigma 0.00135), vcm_released=0.98742..0.9928(sigma 0.00136), vcm_precharge_error_mv=0.11926..0.19855(sigma 0.0213), vcm_release_step_mv=-0.0345..0.0075(sigma 0.0141), reconnect=8.3421e-06..8.3683e-06(sigma 7.71e-09), vcm_reconnect_us=1.3421..1.3683(sigma 0.00771), vcm_after_precharge_mv=0.47097..0.54922(sigma 0.0242), divider_string=1.7179e-07..1.7247e-07(sigma 1.88e-10), divider_own=6.7638e-11..8.0008e-11(sigma 2.81e-12), divider_na=171.86..172.56(sigma 0.188), leak_power=2.181e-11..2.3559e-11(sigma 5.15e-13), leak_divider=1.4941e-10..1.772e-10(sigma 6.05e-12), leak_comparator=1.208e-11..1.208e-11(sigma 1.07e-16), pd_leak_na=0.1719..0.19931(sigma 0.00597), pd_leak_comparator_na=0.01208..0.01208(sigma 1.07e-07), pd_leak_divider_na=0.15982..0.18723(sigma 0.00597), supply_min=1.9757..1.9757(sigma 1.56e-06), cmp_droop_mv=4.337..4.342(sigma 0.00156)
-boot ff_passives_high: before=-9.4106e-08..1.59, after=0.0064509..1.5884, ron_1=645.09, ron_2=647.66, ron_3=649.47, ron_4=650.67, ron_5=651.06, ron_ohm=651.06, settle_rise_ns=304.32, settle_fall_ns=304.06, settle_ns=304.32, start=0.20852..1.5884, drift_end=-0.83344..-0.3356, hold_drift_1=0.33559, hold_drift_2=0.80994, hold_drift_3=0.83344, hold_drift_4=0.3418, hold_leak_uv=0.83344, charge=-1.4802e-13, energy_fj=293.07, hold_current=-9.6723e-11, pd_leak_na=0.096723, cold_error=-9.4105e-08, cold_start_error_mv=9.4105e-05, pedestal_mv_1=-1.4758, pedestal_mv_2=-1.4943, pedestal_mv_3=-1.556, pedestal_spread_mv=0.0802, overstress_ns=0.2975, stress_peak_v=2.3119 and 1 more
-driver ff_passives_high: parked=-9.8061e-11, leak_na=0.098061, charge_rise=-5.5707e-11, charge_fall=1.9217e-14, energy_fj=66848, energy_fall_fj=-23.06, settle_up_b9b_rise_ns=58.385, settle_down_b9b_fall_ns=62.385, settle_up_b9b_fall_ns=61.476, settle_down_b9b_rise_ns=59.476, settle_up_b8b_rise_ns=60.501, settle_down_b8b_fall_ns=61.501, settle_up_b8b_fall_ns=60.508, settle_down_b8b_rise_ns=60.508, settle_up_b7b_rise_ns=61.837, settle_down_b7b_fall_ns=61.837, settle_up_b7b_fall_ns=61.709, settle_down_b7b_rise_ns=61.709, settle_up_b6b_rise_ns=63.117, settle_down_b6b_fall_ns=39.117, settle_up_b6b_fall_ns=39.438, settle_down_b6b_rise_ns=62.438, settle_up_b5b_rise_ns=48.724, settle_down_b5b_fall_ns=16.724, settle_up_b5b_fall_ns=16.928, settle_down_b5b_rise_ns=47.928, settle_up_b4b_rise_ns=22.922, settle_down_b4b_fall_ns=7.9225, settle_up_b4b_fall_ns=7.8229, settle_down_b4b_rise_ns=22.501 and 17 more
-row msb_dnl, met on the schematic: 0.105277 LSB (at most 0.8) at ff_passives_high sample 6; 20 values from 0.049618 to 0.10528
+boot ff_passives_high: before=-9.5933e-08..1.59, after=0.0064587..1.5884, ron_1=645.87, ron_2=648.81, ron_3=651.04, ron_4=652.7, ron_5=653.35, ron_ohm=653.35, settle_rise_ns=305.5, settle_fall_ns=304.49, settle_ns=305.5, start=0.20848..1.5884, drift_end=-2.0308..-0.55198, hold_drift_1=0.55198, hold_drift_2=1.7272, hold_drift_3=2.0309, hold_drift_4=0.56658, hold_leak_uv=2.0309, charge=-3.1035e-13, energy_fj=614.49, hold_current=-9.6725e-11, pd_leak_na=0.096725, cold_error=-9.5931e-08, cold_start_error_mv=9.5931e-05, pedestal_mv_1=-1.5226, pedestal_mv_2=-1.5604, pedestal_mv_3=-1.636, pedestal_spread_mv=0.1134, top_plate_ff=10.88, top_plate_mid_ff=10.055 and 3 more
+driver ff_passives_high: parked=-9.8061e-11, leak_na=0.098061, charge_rise=-5.5707e-11, charge_fall=1.902e-14, energy_fj=66848, energy_fall_fj=-22.825, settle_up_b9b_rise_ns=58.387, settle_down_b9b_fall_ns=62.387, settle_up_b9b_fall_ns=61.473, settle_down_b9b_rise_ns=59.473, settle_up_b8b_rise_ns=60.503, settle_down_b8b_fall_ns=61.503, settle_up_b8b_fall_ns=60.507, settle_down_b8b_rise_ns=60.507, settle_up_b7b_rise_ns=61.733, settle_down_b7b_fall_ns=61.733, settle_up_b7b_fall_ns=61.823, settle_down_b7b_rise_ns=61.823, settle_up_b6b_rise_ns=63.331, settle_down_b6b_fall_ns=39.331, settle_up_b6b_fall_ns=39.416, settle_down_b6b_rise_ns=62.416, settle_up_b5b_rise_ns=48.847, settle_down_b5b_fall_ns=16.847, settle_up_b5b_fall_ns=17.613, settle_down_b5b_rise_ns=48.613, settle_up_b4b_rise_ns=22.633, settle_down_b4b_fall_ns=7.6327, settle_up_b4b_fall_ns=7.7958, settle_down_b4b_rise_ns=22.467 and 17 more
+row msb_dnl, met on the schematic: 0.101255 LSB (at most 0.8) at ff_passives_high sample 13; 20 values from 0.03834 to 0.10125
 row vcm_settle_mismatch, met on the schematic: 1.34284 us (at most 10) at ff_passives_high sample 1; 20 values from 1.3428 to 1.3428
-row switch_stress, met on the schematic: 0.2975 ns (at most 1) at ff_passives_high
-Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, boot_switch, sky130_fd_sc_hd__buf_1, power_down, vcm_divider and 2 more; runs in build/crossings/passives_high_fast/spec
+row switch_stress, met on the schematic: 0.5826 ns (at most 1) at ff_passives_high
+Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_1, power_down, vcm_divider, sky130_fd_sc_hd__inv_1 and 1 more; runs in build/crossings/passives_high_fast/spec
 ```
 
 ## passives_low_slow
@@ -61,19 +61,19 @@ Benches: boot divider driver cdac_dnl. Corner: ss_passives_low. signoff exit sta
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst DNL at the MSB transitions over 20 fixed-seed mismatch draws, extracted CDAC | at most 0.8 | 0.13077 | LSB | ss_passives_low sample 6 | 0.069886 | 0.13077 | met on the schematic |
+| worst DNL at the MSB transitions over 20 fixed-seed mismatch draws, extracted CDAC | at most 0.8 | 0.12662 | LSB | ss_passives_low sample 13 | 0.061727 | 0.12662 | met on the schematic |
 | time after PD falls until VCM stays within 1 mV of its settled value, divider bench over 20 fixed-seed mismatch draws | at most 10 | 1.0928 | us | ss_passives_low sample 4 | 1.0428 | 1.0928 | met on the schematic |
 | longest time any terminal pair of the sampling switch spends above 1.98 V, full-scale input steps at the lowest allowed source impedance | at most 1 | 0 | ns | ss_passives_low | 0 | 0 | met on the schematic |
 
 ```
-cdac_dnl ss_passives_low mismatch: groups_written=36, dnl_255=0.062313..0.13077(sigma 0.0172), dnl_256=-0.05721..-0.002239(sigma 0.0149), dnl_511=-0.069886..0.00791(sigma 0.0245), dnl_512=-0.096398..-0.010825(sigma 0.0225), dnl_767=0.062313..0.13077(sigma 0.0172), dnl_768=-0.05721..-0.002239(sigma 0.0149), msb_dnl_lsb=0.069886..0.13077(sigma 0.016)
+cdac_dnl ss_passives_low mismatch: groups_written=36, dnl_255=0.061727..0.12662(sigma 0.0179), dnl_256=-0.052592..0.003907(sigma 0.0137), dnl_511=-0.080719..-0.003566(sigma 0.0259), dnl_512=-0.11496..-0.029201(sigma 0.0242), dnl_767=0.061727..0.12662(sigma 0.0179), dnl_768=-0.052592..0.003907(sigma 0.0137), msb_dnl_lsb=0.061727..0.12662(sigma 0.0171)
 divider ss_passives_low mismatch: vcm_op_v=0.80759..0.812(sigma 0.00111), vcm_noise_nv_rthz=12.881..14.439(sigma 0.385), divider_max_node_v=1.6491..1.6534(sigma 0.00135), vcm_power_down=1.2249e-07..1.2864e-07(sigma 1.68e-09), vcm_power_down_mv=0.00012249..0.00012864(sigma 1.68e-06), vcm_settle_us=1.0428..1.0928(sigma 0.0251), vcm_error_mv=-2.4057..1.995(sigma 1.11), vcm_at_100us=0.80759..0.812(sigma 0.00111), vcm_drift_uv=-0.045285..0.039288(sigma 0.0264), vcm_precharged=0.80723..0.81186(sigma 0.00111), vcm_released=0.80707..0.8117(sigma 0.00111), vcm_precharge_error_mv=-0.42563..-0.046707(sigma 0.119), vcm_release_step_mv=-0.1661..-0.1361(sigma 0.0103), reconnect=7.9157e-06..7.9347e-06(sigma 4.95e-09), vcm_reconnect_us=0.91567..0.93473(sigma 0.00495), vcm_after_precharge_mv=0.20429..0.59264(sigma 0.12), divider_string=1.9001e-07..1.9077e-07(sigma 2.06e-10), divider_own=2.1362e-11..2.1412e-11(sigma 1.25e-14), divider_na=190.03..190.79(sigma 0.206), leak_power=1.1698e-11..1.1704e-11(sigma 1.7e-15), leak_divider=2.7088e-11..2.7132e-11(sigma 9.83e-15), leak_comparator=6.6602e-12, pd_leak_na=0.038793..0.038832(sigma 9.78e-06), pd_leak_comparator_na=0.0066602, pd_leak_divider_na=0.032133..0.032171(sigma 9.78e-06), supply_min=1.6153..1.6153(sigma 2.35e-06), cmp_droop_mv=4.715..4.723(sigma 0.00235)
-boot ss_passives_low: before=-1.1751e-08..1.59, after=0.0049965..1.5887, ron_1=499.65, ron_2=506.35, ron_3=512.67, ron_4=518.67, ron_5=521.55, ron_ohm=521.55, settle_rise_ns=222.29, settle_fall_ns=220.36, settle_ns=222.29, start=0.20881..1.5887, drift_end=-0.94298..-0.1486, hold_drift_1=0.1486, hold_drift_2=0.92763, hold_drift_3=0.94298, hold_drift_4=0.1551, hold_leak_uv=0.94298, charge=-1.1066e-13, energy_fj=179.27, hold_current=-1.7255e-11, pd_leak_na=0.017254, cold_error=-1.175e-08, cold_start_error_mv=1.175e-05, pedestal_mv_1=-1.1752, pedestal_mv_2=-1.217, pedestal_mv_3=-1.261, pedestal_spread_mv=0.0858, overstress_ns=0, stress_peak_v=1.8051 and 1 more
-driver ss_passives_low: parked=-4.6814e-11, leak_na=0.046814, charge_rise=-4.2281e-11, charge_fall=9.3329e-15, energy_fj=50737, energy_fall_fj=-11.2, settle_up_b9b_rise_ns=87.595, settle_down_b9b_fall_ns=57.595, settle_up_b9b_fall_ns=61.877, settle_down_b9b_rise_ns=85.877, settle_up_b8b_rise_ns=92.031, settle_down_b8b_fall_ns=61.031, settle_up_b8b_fall_ns=62.018, settle_down_b8b_rise_ns=91.018, settle_up_b7b_rise_ns=97.788, settle_down_b7b_fall_ns=69.788, settle_up_b7b_fall_ns=70.673, settle_down_b7b_rise_ns=96.673, settle_up_b6b_rise_ns=110.34, settle_down_b6b_fall_ns=47.341, settle_up_b6b_fall_ns=47.339, settle_down_b6b_rise_ns=110.34, settle_up_b5b_rise_ns=97.23, settle_down_b5b_fall_ns=21.23, settle_up_b5b_fall_ns=21.235, settle_down_b5b_rise_ns=97.235, settle_up_b4b_rise_ns=47.134, settle_down_b4b_fall_ns=10.134, settle_up_b4b_fall_ns=10.088, settle_down_b4b_rise_ns=47.008 and 17 more
-row msb_dnl, met on the schematic: 0.130773 LSB (at most 0.8) at ss_passives_low sample 6; 20 values from 0.069886 to 0.13077
+boot ss_passives_low: before=-1.3194e-08..1.59, after=0.0050353..1.5887, ron_1=503.53, ron_2=512.84, ron_3=522.86, ron_4=533.92, ron_5=539.98, ron_ohm=539.98, settle_rise_ns=224.48, settle_fall_ns=221.55, settle_ns=224.48, start=0.20881..1.5887, drift_end=-2.3866..-0.27911, hold_drift_1=0.27911, hold_drift_2=1.845, hold_drift_3=2.3866, hold_drift_4=0.33483, hold_leak_uv=2.3866, charge=-2.4617e-13, energy_fj=398.79, hold_current=-1.7255e-11, pd_leak_na=0.017255, cold_error=-1.3194e-08, cold_start_error_mv=1.3194e-05, pedestal_mv_1=-1.1731, pedestal_mv_2=-1.2134, pedestal_mv_3=-1.268, pedestal_spread_mv=0.0949, top_plate_ff=12.173, top_plate_mid_ff=11.397 and 3 more
+driver ss_passives_low: parked=-4.6814e-11, leak_na=0.046814, charge_rise=-4.2278e-11, charge_fall=9.4238e-15, energy_fj=50734, energy_fall_fj=-11.309, settle_up_b9b_rise_ns=87.596, settle_down_b9b_fall_ns=57.596, settle_up_b9b_fall_ns=61.882, settle_down_b9b_rise_ns=85.882, settle_up_b8b_rise_ns=92.007, settle_down_b8b_fall_ns=61.007, settle_up_b8b_fall_ns=62.044, settle_down_b8b_rise_ns=91.044, settle_up_b7b_rise_ns=97.922, settle_down_b7b_fall_ns=69.922, settle_up_b7b_fall_ns=70.927, settle_down_b7b_rise_ns=96.927, settle_up_b6b_rise_ns=110.22, settle_down_b6b_fall_ns=47.219, settle_up_b6b_fall_ns=47.398, settle_down_b6b_rise_ns=110.4, settle_up_b5b_rise_ns=97.149, settle_down_b5b_fall_ns=21.149, settle_up_b5b_fall_ns=21.086, settle_down_b5b_rise_ns=97.086, settle_up_b4b_rise_ns=47.184, settle_down_b4b_fall_ns=10.184, settle_up_b4b_fall_ns=10.105, settle_down_b4b_rise_ns=47.028 and 17 more
+row msb_dnl, met on the schematic: 0.126624 LSB (at most 0.8) at ss_passives_low sample 13; 20 values from 0.061727 to 0.12662
 row vcm_settle_mismatch, met on the schematic: 1.09284 us (at most 10) at ss_passives_low sample 4; 20 values from 1.0428 to 1.0928
 row switch_stress, met on the schematic: 0 ns (at most 1) at ss_passives_low
-Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, boot_switch, sky130_fd_sc_hd__buf_1, power_down, vcm_divider and 2 more; runs in build/crossings/passives_low_slow/spec
+Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_1, power_down, vcm_divider, sky130_fd_sc_hd__inv_1 and 1 more; runs in build/crossings/passives_low_slow/spec
 ```
 
 ## wake_fast_hot_low_supply
@@ -83,13 +83,13 @@ Benches: wake. Corner: ff_hot, at vdd=1.62. signoff exit status: 0.
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | first conversion starting 10 us after PD falls, against the settled code | at most 2 | 1 | LSB | ff_hot vdd=1.62 | 1 | 1 | met on the schematic |
-| time after PD falls until VCM stays within 1 mV of its settled value | at most 10 | 1.162 | us | ff_hot vdd=1.62 | 1.162 | 1.162 | met on the schematic |
+| time after PD falls until VCM stays within 1 mV of its settled value | at most 10 | 1.165 | us | ff_hot vdd=1.62 | 1.165 | 1.165 | met on the schematic |
 
 ```
-wake ff_hot vdd=1.62: sampled=3.2751e-05..6.4751e-05, vin_p=1.3353..1.3353, vin_n=0.28412..0.28416, mode_level=0, charge=1.6644e-11..3.2069e-11, energy=2.6643e-11..4.8389e-11, level=0..1, pd_fall=2.08e-05, code_error_lsb=1, vcm_settle_us=1.162
+wake ff_hot vdd=1.62: sampled=3.2751e-05..6.4751e-05, vin_p=1.3353..1.3353, vin_n=0.28412..0.28416, mode_level=0, charge=1.6619e-11..3.207e-11, energy=2.7393e-11..5.1227e-11, level=0..1, pd_fall=2.08e-05, code_error_lsb=1, vcm_settle_us=1.165
 row wake_first_code, met on the schematic: 1 LSB (at most 2) at ff_hot vdd=1.62
-row vcm_startup, met on the schematic: 1.162 us (at most 10) at ff_hot vdd=1.62
-Not a sign-off. Schematic of sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__inv_1, cdac_driver, boot_switch, comparator and 2 more; runs in build/crossings/wake_fast_hot_low_supply/spec
+row vcm_startup, met on the schematic: 1.165 us (at most 10) at ff_hot vdd=1.62
+Not a sign-off. Schematic of sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__or2_1, cdac_driver, power_down and 1 more; runs in build/crossings/wake_fast_hot_low_supply/spec
 ```
 
 ## wake_passives_high_fast
@@ -99,13 +99,13 @@ Benches: wake. Corner: ff_passives_high. signoff exit status: 0.
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | first conversion starting 10 us after PD falls, against the settled code | at most 2 | 0 | LSB | ff_passives_high | 0 | 0 | met on the schematic |
-| time after PD falls until VCM stays within 1 mV of its settled value | at most 10 | 1.568 | us | ff_passives_high | 1.568 | 1.568 | met on the schematic |
+| time after PD falls until VCM stays within 1 mV of its settled value | at most 10 | 1.581 | us | ff_passives_high | 1.581 | 1.581 | met on the schematic |
 
 ```
-wake ff_passives_high: sampled=3.2751e-05..6.4751e-05, vin_p=1.5155..1.5155, vin_n=0.46429..0.46434, mode_level=0, charge=1.9847e-11..3.2782e-11, energy=3.2656e-11..5.4207e-11, level=0..1, pd_fall=2.08e-05, code_error_lsb=0, vcm_settle_us=1.568
+wake ff_passives_high: sampled=3.2751e-05..6.4751e-05, vin_p=1.5155..1.5155, vin_n=0.46429..0.46434, mode_level=0, charge=1.9925e-11..3.2778e-11, energy=3.4209e-11..5.7923e-11, level=0..1, pd_fall=2.08e-05, code_error_lsb=0, vcm_settle_us=1.581
 row wake_first_code, met on the schematic: 0 LSB (at most 2) at ff_passives_high
-row vcm_startup, met on the schematic: 1.568 us (at most 10) at ff_passives_high
-Not a sign-off. Schematic of sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__inv_1, cdac_driver, boot_switch, comparator and 2 more; runs in build/crossings/wake_passives_high_fast/spec
+row vcm_startup, met on the schematic: 1.581 us (at most 10) at ff_passives_high
+Not a sign-off. Schematic of sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__or2_1, cdac_driver, power_down and 1 more; runs in build/crossings/wake_passives_high_fast/spec
 ```
 
 ## wake_passives_low_slow
@@ -115,12 +115,12 @@ Benches: wake. Corner: ss_passives_low. signoff exit status: 0.
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | first conversion starting 10 us after PD falls, against the settled code | at most 2 | 1 | LSB | ss_passives_low | 1 | 1 | met on the schematic |
-| time after PD falls until VCM stays within 1 mV of its settled value | at most 10 | 1.289 | us | ss_passives_low | 1.289 | 1.289 | met on the schematic |
+| time after PD falls until VCM stays within 1 mV of its settled value | at most 10 | 1.299 | us | ss_passives_low | 1.299 | 1.299 | met on the schematic |
 
 ```
-wake ss_passives_low: sampled=3.2751e-05..6.4751e-05, vin_p=1.3353..1.3353, vin_n=0.2841..0.28412, mode_level=0, charge=1.6658e-11..3.1231e-11, energy=2.6463e-11..4.6745e-11, level=0..1, pd_fall=2.08e-05, code_error_lsb=1, vcm_settle_us=1.289
+wake ss_passives_low: sampled=3.2751e-05..6.4751e-05, vin_p=1.3353..1.3353, vin_n=0.2841..0.28412, mode_level=0, charge=1.6668e-11..3.1224e-11, energy=2.7668e-11..4.9484e-11, level=0..1, pd_fall=2.08e-05, code_error_lsb=1, vcm_settle_us=1.299
 row wake_first_code, met on the schematic: 1 LSB (at most 2) at ss_passives_low
-row vcm_startup, met on the schematic: 1.289 us (at most 10) at ss_passives_low
-Not a sign-off. Schematic of sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__inv_1, cdac_driver, boot_switch, comparator and 2 more; runs in build/crossings/wake_passives_low_slow/spec
+row vcm_startup, met on the schematic: 1.299 us (at most 10) at ss_passives_low
+Not a sign-off. Schematic of sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__or2_1, cdac_driver, power_down and 1 more; runs in build/crossings/wake_passives_low_slow/spec
 ```
 

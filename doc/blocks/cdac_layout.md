@@ -94,9 +94,10 @@ alone would not show it.
 | met5 keep-out over the cell, GDS and LEF | present | `make layout` (scripts/cdac_keepout.py), tests/test_cdac_layout.py |
 
 The 9.7 fF is the extracted array's part of the architecture's 20 fF budget for each top
-plate. The rest belongs to the comparator input (3.6 fF), the sampling switch's top-plate
-junction (about 8 fF with the 15 um switch) and the route from the array's top port to the
-comparator and the two switches. That route is taken as 30 um of 0.3 um met4, about 2.4 fF
-from Magic's met4 area and fringe capacitance, and the whole-circuit benches carry it as a
-capacitor in sar_analog. The sum, about 24 fF, is over the budget; the DC rows are judged
-with it.
+plate. The rest belongs to the comparator input (5.9 fF drawn), the sampling switch in hold
+(10 to 11 fF drawn) and the route from the array's top port to the comparator and the two
+switches. That route is taken as 30 um of 0.3 um met4, about 2.4 fF from Magic's met4 area
+and fringe capacitance, and the whole-circuit benches carry it as a capacitor in
+sar_analog. The top_plate bench of signoff/neve_sar.toml adds the parts up on the extracted
+blocks: 28 to 29 fF, over the budget (row top_plate_parasitic, in signoff/pending); the DC
+rows are met with it.

@@ -103,7 +103,7 @@ The input pair is 1 um^2 a device, set by the 6 fF input capacitance budget of t
 
 ## Power-down
 
-`benches/pd_decay.sp` holds 16 copies of the comparator with its power_down header, the clock, enable and PD buffers and a kit buffer on `decision` as the logic's first gate, each on its own AVDD source. cmp_supply starts by .ic at eight levels from AVDD to 0, with the latch holding 1 in eight copies and 0 in the others, and PD high with CLK running. The worst AVDD current of a copy is 17.4 nA at tt, 13.4 nA at ss_cold and 38.4 nA at ff_hot, mostly the clock buffer (`signoff sim signoff/neve_sar.toml pd_decay --corner tt,ss_cold,ff_hot`, schematic). The same bench gave 22.7 uA at ff_hot on the first circuit, whose output inverter sat on the switched rail.
+`benches/pd_decay.sp` holds 16 copies of the comparator with its power_down header, the clock gate, the enable and PD buffers and a kit buffer on `decision` as the logic's first gate, each on its own AVDD source. cmp_supply starts by .ic at eight levels from AVDD to 0, with the latch holding 1 in eight copies and 0 in the others, and PD high with CLK running. The comparator's clock comes through a kit OR gate with PD, as in the macro, and stands high in power-down. The worst AVDD current of a copy is 0.128 nA at tt, 0.109 nA at ss_cold and 0.275 nA at ff_hot on the extracted comparator (CI run of 0ce28a2). With a plain kit buffer on the clock it was 17.4, 13.4 and 38.4 nA on the schematic, almost all of it the buffer toggling at 2 MHz, and 41.6 nA at ff_hot on the extracted comparator (CI run of 01a9e30), whose clock wiring the buffer also charged. The same bench gave 22.7 uA at ff_hot on the first circuit, whose output inverter sat on the switched rail.
 
 ## Layout
 

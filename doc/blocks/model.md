@@ -43,7 +43,9 @@ typed in.
 
 At tt the unit group coupling is 36.2 fF and b9a 4.62 pF, the top-plate parasitic 23.3 fF a
 side, the pedestal -1.23 mV, the comparator noise 252 uV rms and the static AVDD current 180
-nA (model.params of the tt run below). Bottom-to-bottom coupling inside the array is large (b9a
+nA (model.params of the tt run below). With the comparator and switches drawn, the model
+bench of the CI run of 0ce28a2 took a top-plate parasitic of 28.5 and 28.7 fF, a pedestal of
+-1.30 mV and a comparator noise of 229 uV rms at tt. Bottom-to-bottom coupling inside the array is large (b9a
 to the other groups about 1.3 pF in all): without the cbb terms the model could not follow a
 move of one group against its neighbours.
 

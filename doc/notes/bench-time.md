@@ -76,3 +76,23 @@ e4639ae gave 492 s for step and 491, 454 and 486 s for dc. The run on 0ed2507, w
 the root clock gate and the same pins, gave 407 s for step and 416, 392 and 401 s for dc, the run on 6fc41ae 397 s and 396, 391 and
 387 s; one on
 e40b465 that shared the machine with other ngspice runs gave 595 s and up to 600 s.
+
+## With the comparator and switches drawn
+
+The CI run of 0ce28a2, with the array, the comparator and the switches extracted, gave dc
+590, 611 and 667 s at tt, ss_cold and ff_hot, sequence 559, 543 and 587 s and step 590 s;
+the CI run of 01a9e30, with the same blocks, 727, 663 and 726 s for dc and 780 s for step.
+That is over the 10 minutes a bench is meant to keep to, and it stands in signoff/pending
+as ci:bench_time. The machine was slower in this session than in the runs above, and it
+varied by 20 % from one CI run to the next:
+- The dc deck at ff_hot took 870 s with the netlists of 6fc41ae (schematic comparator and
+  switches, a worktree of 6fa738a) and 740 s with the extracted comparator, two `signoff sim`
+  runs started together with two to five other ngspice runs on the machine. The same deck
+  took 387 s in the CI run of 6fc41ae.
+- A 59 us cut of that deck (wake-up and three frames, ngspice -b on copies of the run folder)
+  took 104 s of analysis with the extracted comparator and 108 s with the schematic one side
+  by side, and 107 s with the schematic one alone on the machine: the extracted netlist
+  costs no time, and neither does the machine's load.
+
+No setting was changed for it. The tolerances tried above moved codes, and the benches'
+content is the specification's.
