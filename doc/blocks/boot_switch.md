@@ -113,7 +113,8 @@ below the device. `in` leaves the resistor's lower end the same way, 2 um to the
 The configuration signoff/boot_switch.toml judges the extracted switch alone with the boot
 bench, which drives its pins from bench sources and a kit buffer. `signoff run
 signoff/boot_switch.toml -j 3` ends in SIGNOFF PASS. The figures below are from that run
-(build/signoff/boot_switch/spec/boot); the schematic column of each figure is from `signoff
+(build/signoff/boot_switch/spec/boot), and the CI run of 0ce28a2 printed the same; the
+schematic column of each figure is from `signoff
 sim signoff/boot_switch.toml boot --corner tt,ss_cold,ff_hot --schematic -j 3`.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Schematic, tt / ss_cold / ff_hot |

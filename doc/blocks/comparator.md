@@ -135,7 +135,7 @@ The ports are met3 labels in the schematic's order:
 
 ### Checks and extracted figures
 
-`signoff run signoff/comparator.toml -j 3` ends in SIGNOFF PASS: no DRC violation in KLayout or Magic, LVS matches with 36 devices and 9 ports, extraction gives 68.2 fF of wiring capacitance (comparator.wiring_fF), comparator_noise is met at all three corners on the extracted cell, and the planted fault (one finger of xin_p with its drain on the fn track) is caught by LVS.
+`signoff run signoff/comparator.toml -j 3` ends in SIGNOFF PASS: no DRC violation in KLayout or Magic, LVS matches with 36 devices and 9 ports, extraction gives 68.2 fF of wiring capacitance (comparator.wiring_fF), comparator_noise is met at all three corners on the extracted cell, and the planted fault (one finger of xin_p with its drain on the fn track) is caught by LVS. The CI run of 0ce28a2 gave the same checks and figures.
 
 The noise bench prints the node capacitances in reset. From the same run, with the schematic's values from `signoff sim signoff/neve_sar.toml noise --corner tt,ss_cold,ff_hot` for comparison:
 
