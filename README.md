@@ -59,7 +59,8 @@ the review table.
 
 The figures below come from the run of `signoff run signoff/neve_sar.toml` in `.ci/run` on a
 clean clone of commit 0ce28a2 (report in build/signoff/neve_sar/spec/table.md and values.csv).
-Later commits change documents only.
+The CI run of d3d3a00, whose later commits change documents only, printed the same values to
+the digit; only the run times differ.
 Every analog block is transistors and the logic runs in d_cosim. In every transistor run the
 capacitor array, the comparator and the sampling switches are their extracted layouts
 (capacitance only; "extracted" below); the drivers, the divider, the power-down block and the
@@ -221,24 +222,27 @@ The same run printed these figures, which no row judges:
 | input current in power-down | 0.004 nA | 0.002 nA | 0.017 nA | pd |
 | VALID pulses while PD is high | 0 | 0 | 0 | pd |
 
-Each ngspice run uses one thread, with eight runs at once on eight cores. In that run the
-whole-circuit benches took up to 667 s of ngspice analysis time each:
+Each ngspice run uses one thread, with eight runs at once on eight cores. The whole-circuit
+benches took this much ngspice analysis time in the CI runs of 0ce28a2 and d3d3a00:
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| dc (16 frames) | 590 s | 611 s | 667 s |
-| sequence (15 frames) | 559 s | 543 s | 587 s |
-| step (18 frames) | 590 s | | |
-| wake (3 frames) | 212 s | 156 s | 121 s |
-| pd | 51 s | 41 s | 45 s |
+| dc (16 frames) | 590 s, 529 s | 611 s, 522 s | 667 s, 559 s |
+| sequence (15 frames) | 559 s, 474 s | 543 s, 464 s | 587 s, 508 s |
+| step (18 frames) | 590 s, 531 s | | |
+| wake (3 frames) | 212 s, 158 s | 156 s, 118 s | 121 s, 110 s |
+| pd | 51 s, 50 s | 41 s, 61 s | 45 s, 49 s |
 
-dc at ss_cold and ff_hot is over the 10 minutes, a third of sign-off's 30-minute time-out,
-that each bench is meant to keep to (ci:bench_time in signoff/pending). The drawn blocks do
-not cause it: the machine ran slower in this session than in earlier ones. The same dc deck
+In the run of d3d3a00 every bench kept to the 10 minutes, a third of sign-off's 30-minute
+time-out, that each bench is meant to keep to; in that of 0ce28a2 dc at ss_cold and ff_hot
+did not, and in that of 01a9e30 (the same blocks) dc and step took up to 780 s. The margin is
+too thin for that figure to count as met, and it stands in signoff/pending as
+ci:bench_time. The drawn blocks do not cause it: the machine ran slower in this session than
+in earlier ones, and by up to 30 % from one run to the next. The same dc deck
 at ff_hot took 387 s in the CI run of 6fc41ae; in this session, run side by side at the same
 time, it took 870 s with the netlists of 6fc41ae (schematic comparator and switches) and 740 s
-with the extracted comparator (doc/notes/bench-time.md). The flow bench took 170 s for the ORFS
-flow and 327 s for its transistor-level power-down run. With ngspice's default of two
+with the extracted comparator (doc/notes/bench-time.md). The flow bench took 170 and 171 s for the ORFS
+flow and 327 and 414 s for its transistor-level power-down run. With ngspice's default of two
 threads a run, sixteen threads shared the eight cores and stalled each other;
 doc/notes/bench-time.md gives that cause and the tolerances that were tried and left,
 because each moved codes.
@@ -316,11 +320,12 @@ and `make plots` redraws the datasheet's plots from the run folders of `make sig
 signs off every configuration in signoff/ with its wall and CPU time, prints the ngspice
 analysis time of every run and their sum, the pending list, and the output of `make test`.
 The four configurations and `make test` run side by side: the macro's on every core, each
-drawn block's on two and the tests on one. On a clean clone of commit 0ce28a2 with an empty
-HOME on 8 cores it took 1548 s in all. signoff/neve_sar.toml took 1512 s (1108 s for the
-rows, 403 s for the four planted faults; 8053 CPU s, of which 6587 s were the ngspice
-analysis of its 132 runs); beside it signoff/boot_switch.toml took 329 s,
-signoff/cdac_array.toml 67 s, signoff/comparator.toml 27 s and the tests 162 s. The rows are
+drawn block's on two and the tests on one. On a clean clone of commit d3d3a00 with an empty
+HOME on 8 cores it took 1594 s in all. signoff/neve_sar.toml took 1566 s (1124 s for the
+rows, 441 s for the four planted faults; 7945 CPU s, of which 6180 s were the ngspice
+analysis of its 132 runs); beside it signoff/boot_switch.toml took 228 s,
+signoff/cdac_array.toml 50 s, signoff/comparator.toml 21 s and the tests 157 s. The run on
+0ce28a2 took 1548 s. The rows are
 bound by the whole-circuit runs over eight slots, the faults by the model bench, whose replay
 takes about 130 s a corner.
 
