@@ -25,7 +25,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/cdac_array.gds build/layout/comparator.gds build/layout/boot_switch.gds
 
-build/layout/cdac_array.gds: scripts/cdac_layout.tcl scripts/cdac_map.py scripts/cdac_keepout.py | python-deps
+build/layout/cdac_array.gds: scripts/cdac_layout.tcl scripts/layout_common.tcl scripts/cdac_map.py scripts/cdac_keepout.py | python-deps
 	mkdir -p build/layout
 	$(PYTHON) scripts/cdac_map.py --map build/layout/cdac_map.txt
 	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/cdac_layout.tcl < /dev/null > build/layout.log 2>&1 \
@@ -34,16 +34,10 @@ build/layout/cdac_array.gds: scripts/cdac_layout.tcl scripts/cdac_map.py scripts
 
 # comparator and sampling switch, kit device generators wired in straight lines; each
 # works in its own folder under build/layout and writes its GDS beside the array's
-build/layout/comparator.gds: scripts/comparator_layout.tcl
+build/layout/comparator.gds build/layout/boot_switch.gds: build/layout/%.gds: scripts/%_layout.tcl scripts/layout_common.tcl
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/comparator_layout.tcl < /dev/null > build/layout/comparator.log 2>&1 \
-	    || { tail -20 build/layout/comparator.log; exit 1; }
-	test -f $@
-
-build/layout/boot_switch.gds: scripts/boot_switch_layout.tcl
-	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/boot_switch_layout.tcl < /dev/null > build/layout/boot_switch.log 2>&1 \
-	    || { tail -20 build/layout/boot_switch.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/$*_layout.tcl < /dev/null > build/layout/$*.log 2>&1 \
+	    || { tail -20 build/layout/$*.log; exit 1; }
 	test -f $@
 
 # top-plate load of a met5 plane over one array, the cost that the keep-out avoids; outside CI

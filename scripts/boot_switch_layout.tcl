@@ -1,5 +1,8 @@
 # boot_switch layout: kit device generators in two rows facing two channels of met2 tracks
 
+set layout_name boot_switch
+source scripts/layout_common.tcl
+
 # Floorplan. The lower row holds everything on the boosted nets, left to right: the series
 # resistor, the switch, the avdd PMOS of the feed and pgate, the NMOS of the gate transfer
 # over a substrate tap, the boost_top well and the boost capacitor. The upper row, mirrored,
@@ -70,18 +73,6 @@ set row(2) {
 set flipped(1) 0
 set flipped(2) 1
 set row_start(2) 2.0
-
-proc fail {message} {
-    puts stderr "boot_switch_layout: $message"
-    exit 1
-}
-
-proc um {value} { return "[format %.3f $value]um" }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
 
 # vias with the metal each side needs, longer in y (or in x for via1 across)
 proc via1 {x y {across 0}} {
@@ -516,17 +507,6 @@ proc wire_capacitor {nets geometry ox oy} {
     column [expr {$x - 0.3}] [expr {$x + 0.3}]
 }
 
-proc port_label {name layer x y index} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-    port make $index
-}
-
-proc net_label {name layer x y} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-}
-
 if {[catch {
     set cell_dir [file join $out_dir boot_switch]
     file mkdir $cell_dir
@@ -554,13 +534,7 @@ if {[catch {
         }
     }
 
-    select top cell
-    set size [box size]
-    puts "boot_switch_layout: [expr {[lindex $size 0] / 200.0}] um x [expr {[lindex $size 1] / 200.0}] um"
-    foreach cell [cellname list allcells] {
-        if {$cell ne "(UNNAMED)"} { writeall force $cell }
-    }
-    gds write ../boot_switch.gds
+    write_layout
 } message]} {
     fail $message
 }

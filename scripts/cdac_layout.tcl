@@ -1,5 +1,8 @@
 # cdac_array layout from the unit map that scripts/cdac_map.py writes
 
+set layout_name cdac
+source scripts/layout_common.tcl
+
 set map_path [expr {[info exists env(CDAC_MAP)] ? $env(CDAC_MAP) : "build/layout/cdac_map.txt"}]
 set out_dir [expr {[info exists env(CDAC_OUT)] ? $env(CDAC_OUT) : "build/layout"}]
 
@@ -41,18 +44,6 @@ set dummy_clearance 0.5
 set bus_first 4.8
 set bus_pitch 0.7
 set bus_width 0.4
-
-proc fail {message} {
-    puts stderr "cdac_layout: $message"
-    exit 1
-}
-
-proc um {value} { return "[format %.3f $value]um" }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
 
 proc square {layer x y size} {
     set half [expr {$size / 2.0}]
@@ -295,12 +286,6 @@ proc draw {} {
         port_label $group metal3 [bus_x $group] $label_y [incr index]
     }
     port_label vss metal3 [expr {([x_of 0] + [x_of 1]) / 2.0}] [y_of [expr {$rows - 1}]] [incr index]
-}
-
-proc port_label {name layer x y index} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-    port make $index
 }
 
 if {[catch {

@@ -1,5 +1,8 @@
 # comparator layout: kit device generators wired in straight lines
 
+set layout_name comparator
+source scripts/layout_common.tcl
+
 set out_dir [expr {[info exists env(COMPARATOR_OUT)] ? $env(COMPARATOR_OUT) : "build/layout/comparator"}]
 
 # Floorplan, bottom to top, mirrored about x = 0 (the p side on the left):
@@ -79,18 +82,6 @@ set y_top 24.4
 
 set left_edge -8.8
 set right_edge 8.5
-
-proc fail {message} {
-    puts stderr "comparator_layout: $message"
-    exit 1
-}
-
-proc um {value} { return "[format %.3f $value]um" }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
 
 proc centred {layer x y width height} {
     rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
@@ -264,17 +255,6 @@ proc paint_taps {} {
             }
         }
     }
-}
-
-proc port_label {name layer x y index} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-    port make $index
-}
-
-proc net_label {name layer x y} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
 }
 
 proc draw {} {
@@ -621,15 +601,9 @@ if {[catch {
     load comparator
     cellname delete comparator_scratch
 
-    select top cell
-    set size [box size]
-    puts "comparator_layout: [expr {[lindex $size 0] / 200.0}] um x [expr {[lindex $size 1] / 200.0}] um"
-    foreach cell [cellname list allcells] {
-        if {$cell ne "(UNNAMED)"} { writeall force $cell }
-    }
-    gds write ../comparator.gds
+    write_layout
 } message]} {
     fail $message
 }
-puts "comparator_layout: wrote [file join $out_dir ../comparator.gds]"
+puts "comparator_layout: wrote [file join [file dirname $out_dir] comparator.gds]"
 quit -noprompt
