@@ -61,7 +61,8 @@ build/rtl/search/tb_search: $(RTL) tests/rtl/tb_search.sv
 
 # comparator of the search runs: mean plus 3 sigma of offset (offset bench on the extracted
 # comparator, 20 draws at tt: mean 1.55 mV, sigma 8.09 mV) and the worst noise estimate
-# (noise bench on the extracted comparator at ff_hot: 285 uV rms), in LSB of 2.344 mV
+# (noise bench on the extracted comparator at ff_hot: 285 uV rms), both from the CI run of
+# 0ce28a2, in LSB of 2.344 mV
 OFFSET_HIGH := +offset_lsb=11.03 +noise_lsb=0.122 +seed=1
 OFFSET_LOW := +offset_lsb=-11.03 +noise_lsb=0.122 +seed=2
 

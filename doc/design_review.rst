@@ -311,26 +311,27 @@ Open items found while building
        latch left reset already tipped, and outn won every cycle, also with fp 2.7 mV below
        fn.
      - Fixed: the crossing lies between two vss shields and the latch verticals moved away
-       from the clock gate (doc/notes). Offset without mismatch 0.27 mV at tt.
+       from the clock gate (doc/notes). Offset without mismatch 0.27 mV at tt (offset bench
+       with no draw, run outside sign-off).
      - comparator rows of signoff/neve_sar.toml on the extracted cell (dc, sequence, offset);
        the comparator bench on the extracted cell, run outside sign-off
    * - minor
      - Each top plate carries 28 to 29 fF to fixed nodes with the comparator and the switch
-       drawn, against the architecture's 20 fF: the drawn switch adds 10 to 11 fF against
+       drawn (top_plate bench, CI run of 0ce28a2), against the architecture's 20 fF: the drawn switch adds 10 to 11 fF against
        the 8.0 fF junction estimate and the comparator's input 5.9 fF against 3.6 fF.
      - Open (row top_plate_parasitic in signoff/pending). The DC rows hold with it; a
        smaller switch is bounded by the gate-stress fix (doc/notes).
      - top_plate bench (row top_plate_parasitic); dc and sequence rows
    * - minor
      - The drawn sampling switch takes 503 fJ a sample from AVDD at tt against 232 fJ on the
-       schematic: the wiring of the minimum-size hold-edge chain slows it, and xpgate_up
+       schematic (boot bench of signoff/boot_switch.toml, CI run of 0ce28a2): the wiring of the minimum-size hold-edge chain slows it, and xpgate_up
        fights xpgate_start longer at the start of track.
      - Open; 31 nW a switch at 62.5 kS/s, inside the step_power row. Stronger chain devices
        or a chain placed beside its loads would take most of it back (doc/notes).
      - boot bench ``energy_fj`` in signoff/boot_switch.toml
    * - minor
-     - The offset sigma over 20 draws at tt is 8.09 mV on the extracted comparator against
-       4.54 mV on the schematic; the kit's threshold mismatch puts both near 6 to 7 mV, so
+     - The offset sigma over 20 draws at tt is 8.09 mV on the extracted comparator (CI run of
+       0ce28a2) against 4.54 mV on the schematic (CI run of 6fc41ae); the kit's threshold mismatch puts both near 6 to 7 mV, so
        the schematic's figure was a low draw. The stretch rows for the offset are missed.
      - Kept: a sigma of one LSB needs 12 times the pair's area and about 40 fF more on each
        top plate. The search runs with mean plus 3 sigma of the extracted run (11.03 LSB).
@@ -339,8 +340,8 @@ Open items found while building
      - With CLK running in power-down, the kit buffer that drove the comparator's clock
        toggled on AVDD at 2 MHz and charged the comparator's clock inputs, about 95 % of
        the analog power-down current (39.6 nA of AVDD plus VREF at ff_hot with the drawn
-       comparator's clock wiring).
+       comparator's clock wiring, CI run of 01a9e30).
      - Fixed: a kit OR gate with PD drives the comparator's clock and holds it high (reset)
-       in power-down.
+       in power-down; 1.75 nA at ff_hot in the CI run of 0ce28a2 (doc/notes).
      - pd bench (rows pd_current and pd_current_hot_typical) and pd_decay bench
        (row pd_decay_current)

@@ -99,5 +99,5 @@ plate. The rest belongs to the comparator input (5.9 fF drawn), the sampling swi
 switches. That route is taken as 30 um of 0.3 um met4, about 2.4 fF from Magic's met4 area
 and fringe capacitance, and the whole-circuit benches carry it as a capacitor in
 sar_analog. The top_plate bench of signoff/neve_sar.toml adds the parts up on the extracted
-blocks: 28 to 29 fF, over the budget (row top_plate_parasitic, in signoff/pending); the DC
+blocks: 28 to 29 fF in the CI run of 0ce28a2, over the budget (row top_plate_parasitic, in signoff/pending); the DC
 rows are met with it.

@@ -175,7 +175,7 @@ The decision time stays within the 150 ns target at ss_cold. At 434 fJ and about
 
 ### Offset against input capacitance
 
-The input pair stays at 4/0.25 um, 1 um^2 a device, drawn as two fingers of 2/0.25 um a side. Over the offset bench's 20 draws at tt its offset sigma was 4.54 mV on the schematic and 8.09 mV on the extracted cell; the kit's threshold mismatch puts the true figure near 6 to 7 mV, and twenty draws fix a sigma only to about 16 % (note "comparator: offset sigma on the drawn cell"). A sigma of one LSB, 2.34 mV, would need about (8.09 / 2.34)^2 = 12 times the gate area, and the input capacitance grows with it: some 40 fF more on each top plate from the devices alone. The top plate already carries 28 to 29 fF against the architecture's 20 fF budget (the array's 9.7 fF, the drawn switch's 10 to 11 fF, this cell's 5.9 fF and the 2.4 fF route; the top_plate bench), and each 20 fF costs about 0.6 LSB of gain error at 7/8 of full scale. The search tolerates the present offset: tests/rtl/tb_search.sv runs with mean plus 3 sigma of the extracted run, +/-11.03 LSB, and every code stays within 1 LSB of the offset-shifted ideal in both modes (`make rtl-tests`). The pair keeps its size and the offset stays untrimmed; the price is an offset error of up to about 11 LSB, which the specification does not bound.
+The input pair stays at 4/0.25 um, 1 um^2 a device, drawn as two fingers of 2/0.25 um a side. Over the offset bench's 20 draws at tt its offset sigma was 4.54 mV on the schematic and 8.09 mV on the extracted cell; the kit's threshold mismatch puts the true figure near 6 to 7 mV, and twenty draws fix a sigma only to about 16 % (note "comparator: offset sigma on the drawn cell"). A sigma of one LSB, 2.34 mV, would need about (8.09 / 2.34)^2 = 12 times the gate area, and the input capacitance grows with it: some 40 fF more on each top plate from the devices alone. The top plate already carries 28 to 29 fF against the architecture's 20 fF budget (the array's 9.7 fF, the drawn switch's 10 to 11 fF, this cell's 5.9 fF and the 2.4 fF route; top_plate bench, CI run of 0ce28a2), and each 20 fF costs about 0.6 LSB of gain error at 7/8 of full scale. The search tolerates the present offset: tests/rtl/tb_search.sv runs with mean plus 3 sigma of the extracted run (CI run of 0ce28a2), +/-11.03 LSB, and every code stays within 1 LSB of the offset-shifted ideal in both modes (`make rtl-tests`). The pair keeps its size and the offset stays untrimmed; the price is an offset error of up to about 11 LSB, which the specification does not bound.
 
 ## Not covered yet
 

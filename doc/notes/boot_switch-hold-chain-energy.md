@@ -7,7 +7,7 @@ chain (sample_bar, sample_late, hold_late, hold_late_bar) carries most.
 
 The figures below are the charge from avdd from 0.4 to 4.5 us on the energy case of the boot
 bench alone, at tt, run with ngspice on the extracted netlist with chosen wiring capacitors
-removed (decks in build/work/boot2/diag). The layout is a two-row variant with the upper row
+removed (scratch decks under build/, not kept in the tree). The layout is a two-row variant with the upper row
 not mirrored, the upper channel above it, and long risers across it.
 
 | Wiring capacitors removed | Charge (fC) |
