@@ -59,8 +59,9 @@ the review table.
 
 The figures below come from the run of `signoff run signoff/neve_sar.toml` in `.ci/run` on a
 clean clone of commit 0ce28a2 (report in build/signoff/neve_sar/spec/table.md and values.csv).
-The CI run of d3d3a00, whose later commits change documents only, printed the same values to
-the digit; only the run times differ.
+The CI runs of d3d3a00 and 58b470c printed the same values to the digit; only the run times
+differ. The layout scripts' shared helpers (e68cd52) leave every GDS shape and label as it
+was, and commits after 58b470c change documents only.
 Every analog block is transistors and the logic runs in d_cosim. In every transistor run the
 capacitor array, the comparator and the sampling switches are their extracted layouts
 (capacitance only; "extracted" below); the drivers, the divider, the power-down block and the
@@ -223,26 +224,25 @@ The same run printed these figures, which no row judges:
 | VALID pulses while PD is high | 0 | 0 | 0 | pd |
 
 Each ngspice run uses one thread, with eight runs at once on eight cores. The whole-circuit
-benches took this much ngspice analysis time in the CI runs of 0ce28a2 and d3d3a00:
+benches took this much ngspice analysis time in the CI runs of 0ce28a2, d3d3a00 and 58b470c:
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| dc (16 frames) | 590 s, 529 s | 611 s, 522 s | 667 s, 559 s |
-| sequence (15 frames) | 559 s, 474 s | 543 s, 464 s | 587 s, 508 s |
-| step (18 frames) | 590 s, 531 s | | |
-| wake (3 frames) | 212 s, 158 s | 156 s, 118 s | 121 s, 110 s |
-| pd | 51 s, 50 s | 41 s, 61 s | 45 s, 49 s |
+| dc (16 frames) | 590, 529, 510 s | 611, 522, 467 s | 667, 559, 503 s |
+| sequence (15 frames) | 559, 474, 458 s | 543, 464, 453 s | 587, 508, 454 s |
+| step (18 frames) | 590, 531, 509 s | | |
+| wake (3 frames) | 212, 158, 159 s | 156, 118, 115 s | 121, 110, 104 s |
+| pd | 51, 50, 43 s | 41, 61, 45 s | 45, 49, 48 s |
 
-In the run of d3d3a00 every bench kept to the 10 minutes, a third of sign-off's 30-minute
-time-out, that each bench is meant to keep to; in that of 0ce28a2 dc at ss_cold and ff_hot
-did not, and in that of 01a9e30 (the same blocks) dc and step took up to 780 s. The margin is
-too thin for that figure to count as met, and it stands in signoff/pending as
-ci:bench_time. The drawn blocks do not cause it: the machine ran slower in this session than
-in earlier ones, and by up to 30 % from one run to the next. The same dc deck
-at ff_hot took 387 s in the CI run of 6fc41ae; in this session, run side by side at the same
-time, it took 870 s with the netlists of 6fc41ae (schematic comparator and switches) and 740 s
-with the extracted comparator (doc/notes/bench-time.md). The flow bench took 170 and 171 s for the ORFS
-flow and 327 and 414 s for its transistor-level power-down run. With ngspice's default of two
+In the runs of d3d3a00 and 58b470c every bench kept to the 10 minutes, a third of sign-off's
+30-minute time-out, that each bench is meant to keep to; in that of 0ce28a2 dc at ss_cold and
+ff_hot did not, and in that of 01a9e30 (the same blocks) dc and step took up to 780 s. The
+machine ran slower in this session than in earlier ones, and by up to 30 % from one run to
+the next; the drawn blocks do not cause it. The same dc deck at ff_hot took 387 s in the CI
+run of 6fc41ae; in this session, run side by side at the same time, it took 870 s with the
+netlists of 6fc41ae (schematic comparator and switches) and 740 s with the extracted
+comparator (doc/notes/bench-time.md). The flow bench took 170, 171 and 167 s for the ORFS
+flow and 327, 414 and 315 s for its transistor-level power-down run. With ngspice's default of two
 threads a run, sixteen threads shared the eight cores and stalled each other;
 doc/notes/bench-time.md gives that cause and the tolerances that were tried and left,
 because each moved codes.
@@ -320,12 +320,12 @@ and `make plots` redraws the datasheet's plots from the run folders of `make sig
 signs off every configuration in signoff/ with its wall and CPU time, prints the ngspice
 analysis time of every run and their sum, the pending list, and the output of `make test`.
 The four configurations and `make test` run side by side: the macro's on every core, each
-drawn block's on two and the tests on one. On a clean clone of commit d3d3a00 with an empty
-HOME on 8 cores it took 1594 s in all. signoff/neve_sar.toml took 1566 s (1124 s for the
-rows, 441 s for the four planted faults; 7945 CPU s, of which 6180 s were the ngspice
-analysis of its 132 runs); beside it signoff/boot_switch.toml took 228 s,
-signoff/cdac_array.toml 50 s, signoff/comparator.toml 21 s and the tests 157 s. The run on
-0ce28a2 took 1548 s. The rows are
+drawn block's on two and the tests on one. On a clean clone of commit 58b470c with an empty
+HOME on 8 cores it took 1419 s in all. signoff/neve_sar.toml took 1388 s (993 s for the
+rows, 394 s for the four planted faults; 7155 CPU s, of which 5595 s were the ngspice
+analysis of its 132 runs); beside it signoff/boot_switch.toml took 229 s,
+signoff/cdac_array.toml 49 s, signoff/comparator.toml 21 s and the tests 137 s. The runs on
+0ce28a2 and d3d3a00 took 1548 and 1594 s. The rows are
 bound by the whole-circuit runs over eight slots, the faults by the model bench, whose replay
 takes about 130 s a corner.
 
@@ -336,8 +336,7 @@ sampling switches extracted. With the logic counted on the tied AVDD pin the mac
 the project's rows logic_power (2.92 uW against 1.0 uW on the steps) and
 logic_pd_current_hot (286 nA against 60 nA at ff_hot, mostly leakage), and the goals
 macro_step_power and macro_pd_current, stand in signoff/pending with their reasons, as do
-top_plate_parasitic (about 29 fF against the architecture's 20 fF) and ci:bench_time (two dc
-runs over 10 minutes on this machine), so `signoff run signoff/neve_sar.toml` reports SIGNOFF
+top_plate_parasitic (about 29 fF against the architecture's 20 fF), so `signoff run signoff/neve_sar.toml` reports SIGNOFF
 OPEN, not SIGNOFF PASS; signoff/cdac_array.toml, signoff/comparator.toml and
 signoff/boot_switch.toml end in SIGNOFF PASS. Six faults are planted (tests/faults/) and
 caught by sign-off: three in circuits (the power-down header's phase, which fails

@@ -45,7 +45,7 @@ capacitance only), either the whole circuit with the drivers, divider and power-
 schematics and a 2.4 fF estimate of the top-plate route, or a block bench; "model" is the
 real-number model with its parameters from that corner's block runs; "flow" is the routed
 logic in OpenSTA; "layout" is the drawn block. Every figure comes from the sign-off runs of
-`.ci/run` on a clean clone of commit 0ce28a2, which the run of d3d3a00 repeated to the digit (bench named in the last column; the flow bench
+`.ci/run` on a clean clone of commit 0ce28a2, which the runs of d3d3a00 and 58b470c repeated to the digit (bench named in the last column; the flow bench
 is described in doc/blocks/flow.md), except the model's linearity ("linearity":
 `model/run_model.py --params FILE linearity` with each corner's model.params from the run of 968eb90,
 16 ramp samples a code, noise seed 1; `make plots` runs it at tt).

@@ -82,10 +82,11 @@ e40b465 that shared the machine with other ngspice runs gave 595 s and up to 600
 The CI run of 0ce28a2, with the array, the comparator and the switches extracted, gave dc
 590, 611 and 667 s at tt, ss_cold and ff_hot, sequence 559, 543 and 587 s and step 590 s;
 the CI run of 01a9e30, with the same blocks, 727, 663 and 726 s for dc and 780 s for step.
-That is over the 10 minutes a bench is meant to keep to. The CI run of d3d3a00, with the
-same circuits, gave dc 529, 522 and 559 s, sequence 474, 464 and 508 s and step 531 s, all
-within it. With so thin a margin the figure stands in signoff/pending as ci:bench_time. The machine was slower in this session than in the runs above, and it
-varied by 20 % from one CI run to the next:
+That is over the 10 minutes a bench is meant to keep to. The CI runs of d3d3a00 and 58b470c,
+with the same circuits, gave dc 529, 522 and 559 s and 510, 467 and 503 s, sequence 474, 464
+and 508 s and 458, 453 and 454 s, and step 531 and 509 s, all within it. The machine was
+slower in this session than in the runs above, and it varied by up to 30 % from one CI run
+to the next:
 - The dc deck at ff_hot took 870 s with the netlists of 6fc41ae (schematic comparator and
   switches, a worktree of 6fa738a) and 740 s with the extracted comparator, two `signoff sim`
   runs started together with two to five other ngspice runs on the machine. The same deck
