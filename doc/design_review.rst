@@ -326,7 +326,7 @@ Open items found while building
      - The drawn sampling switch takes 503 fJ a sample from AVDD at tt against 232 fJ on the
        schematic (boot bench of signoff/boot_switch.toml, CI run of 0ce28a2): the wiring of the minimum-size hold-edge chain slows it, and xpgate_up
        fights xpgate_start longer at the start of track.
-     - Open; 31 nW a switch at 62.5 kS/s, inside the step_power row. Stronger chain devices
+     - Open; 31 nW a switch at 62.5 kS/s, counted in the step_power figure. Stronger chain devices
        or a chain placed beside its loads would take most of it back (doc/notes).
      - boot bench ``energy_fj`` in signoff/boot_switch.toml
    * - minor
@@ -345,3 +345,8 @@ Open items found while building
        in power-down; 1.75 nA at ff_hot in the CI run of 0ce28a2 (doc/notes).
      - pd bench (rows pd_current and pd_current_hot_typical) and pd_decay bench
        (row pd_decay_current)
+   * - serious
+     - The README and datasheet called step_power and pd_current met, counting only the
+       analog part of the tied AVDD pin.
+     - Fixed in the documents; both rows are missed.
+     - signoff/pending, goals macro_step_power and macro_pd_current

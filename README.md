@@ -75,10 +75,10 @@ OpenROAD and OpenSTA. The specification's limits are in signoff/neve_sar.limits.
 | dc_inputs: worst code error, 8 DC inputs twice | at most 2 LSB | 1 | 1 | 1 | extracted, dc |
 | conversion_typical and conversion_corners: RLSB-first sequence, every code | at most 2 LSB | 1 | 1 | 1 | extracted, sequence |
 | step_charge_ratio: RLSB-first over MSB-first reference charge, +/-3 LSB steps | at most 0.30 | 0.0209 | | | extracted, step |
-| step_power: AVDD plus VREF on the same steps | at most 2.5 uW | 0.597 uW | | | extracted, step |
+| step_power: AVDD (analog part) plus VREF on the same steps; the logic on the tied pin is not counted | at most 2.5 uW | 0.597 uW | | | extracted, step |
 | wake_first_code: first conversion 10 us after PD falls | at most 2 LSB | 1 | 1 | 1 | extracted, wake |
-| vcm_startup: VCM within 1 mV after PD falls | at most 10 us | 1.40 us | 1.71 us | 1.16 us | extracted, wake |
-| pd_current: AVDD plus VREF in power-down | at most 100 nA | 0.371 nA | 0.291 nA | 1.75 nA | extracted, pd |
+| vcm_startup: VCM within 1 mV after PD falls; 2 pF on VCM, PD falling 0.2 us before a rising CLK edge | at most 10 us | 1.40 us | 1.71 us | 1.16 us | extracted, wake |
+| pd_current: AVDD (analog part) plus VREF in power-down; the logic on the tied pin is not counted | at most 100 nA | 0.371 nA | 0.291 nA | 1.75 nA | extracted, pd |
 | pd_current_hot_typical (stretch): tt at 70 C | at most 20 nA | 0.510 nA | | | extracted, pd |
 | comparator_noise: input-referred, estimated from .noise | at most 600 uV | 229 uV | 199 uV | 285 uV | extracted, noise |
 | msb_dnl: worst DNL at the MSB carries, 20 mismatch draws | at most 0.8 LSB | 0.113 LSB | | | extracted, cdac_dnl |
@@ -97,8 +97,8 @@ OpenROAD and OpenSTA. The specification's limits are in signoff/neve_sar.limits.
 | logic_pd_current (project row): DVDD in power-down, CLK running, OpenSTA | at most 50 nA | 32.0 nA | | | flow |
 | logic_pd_current_hot (project row): the same on transistors at ff, 1.98 V, 70 C | at most 60 nA | | | 286 nA, not met | flow |
 | top_plate_parasitic (project row, the architecture's budget): one top plate to fixed nodes | at most 20 fF | 28.7 fF, not met | 29.4 fF, not met | 28.1 fF, not met | extracted, top_plate |
-| goal macro_step_power: step_power plus logic_power, the tied AVDD pin | at most 2.5 uW | 3.52 uW, not met | | | step, flow |
-| goal macro_pd_current: pd_current plus logic_pd_current_hot | at most 100 nA | | | 287 nA, not met | pd, flow |
+| the specification's step_power row on the tied AVDD pin (goal macro_step_power): step_power plus logic_power | at most 2.5 uW | 3.52 uW, not met | | | step, flow |
+| the specification's pd_current row on the tied AVDD pin (goal macro_pd_current): pd_current plus logic_pd_current_hot | at most 100 nA | | | 287 nA, not met | pd, flow |
 
 The model_sndr row is judged at tt; the model bench prints it at every corner. Rows marked
 Icarus and flow have no corner of their own; the flow times its own slow and fast Liberty
@@ -124,15 +124,14 @@ models; the drawn blocks inside it are the extracted ones all the same (their `l
 | DVDD (logic), CLK stopped | 2.3 nA | not run | 249.2 nA | the same |
 | Macro total, CLK running | 32.4 nA | | 287.4 nA | |
 
-The macro's total on the RLSB-first steps is above the 2.5 uW that the specification means
-the macro to draw, and its power-down current at ff_hot above the specification's 100 nA. The
-specification's rows hold AVDD plus VREF, which are met with margin; the logic on the tied
-DVDD is over its budgets, and the two goals for the tied pin stand in signoff/pending with the
-logic's rows. On the steps, 14.3 of the 16 pJ that the logic's budget allows a conversion go
-to what runs on every CLK edge (doc/blocks/logic.md, doc/notes/logic-power.md). In power-down
-the root clock gate closes and only it sees CLK, but at ff_hot the leakage of the logic's 1258
-cells is 249 nA; a switched supply for the logic would be the fix, and it is not built
-(doc/notes/logic-pd-leakage.md). The step sequence on transistors is in doc/blocks/flow.md.
+The specification's rows count the AVDD pin, which carries the logic, and both are missed.
+The analog part of AVDD plus VREF meets them with margin. The logic is over its budgets, and
+its rows and the two goals for the tied pin stand in signoff/pending. On the steps, 14.3 of
+the 16 pJ that the logic's budget allows a conversion go to what runs on every CLK edge
+(doc/blocks/logic.md, doc/notes/logic-power.md). In power-down the root clock gate closes and
+only it sees CLK, but at ff_hot the leakage of the logic's 1258 cells is 249 nA; a switched
+supply for the logic would be the fix, and it is not built (doc/notes/logic-pd-leakage.md).
+The step sequence on transistors is in doc/blocks/flow.md.
 
 AVDD on the steps grew from 0.451 to 0.547 uW when the comparator and the switches were
 drawn: their wiring takes the comparator from 279 to 434 fJ a decision and each switch from
@@ -331,21 +330,23 @@ takes about 130 s a corner.
 
 ## Status
 
-Every row of the specification is built and met, with the array, the comparator and the
-sampling switches extracted. With the logic counted on the tied AVDD pin the macro is not:
-the project's rows logic_power (2.92 uW against 1.0 uW on the steps) and
-logic_pd_current_hot (286 nA against 60 nA at ff_hot, mostly leakage), and the goals
-macro_step_power and macro_pd_current, stand in signoff/pending with their reasons, as do
-top_plate_parasitic (about 29 fF against the architecture's 20 fF), so `signoff run signoff/neve_sar.toml` reports SIGNOFF
-OPEN, not SIGNOFF PASS; signoff/cdac_array.toml, signoff/comparator.toml and
-signoff/boot_switch.toml end in SIGNOFF PASS. Six faults are planted (tests/faults/) and
-caught by sign-off: three in circuits (the power-down header's phase, which fails
-pd_current; the comparator's output isolation tied to vss in its layout and schematic
-alike, which fails pd_decay_current; a b2b driver pull-down on b3b's input, a
+Every row of the specification is built, with the array, the comparator and the sampling
+switches extracted. Two are missed because the AVDD pin also carries the logic (DVDD is tied to
+it). These are the power on the steps, 3.52 uW against 2.5 uW at tt, and the power-down current
+at ff_hot, about 287 nA against 100 nA. The analog part alone draws 0.60 uW and at most 1.75
+nA. The goals macro_step_power and macro_pd_current stand for these two rows in
+signoff/pending, with the project's rows logic_power (2.92 uW against 1.0 uW on the steps),
+logic_pd_current_hot (286 nA against 60 nA at ff_hot, mostly leakage) and top_plate_parasitic
+(about 29 fF against the architecture's 20 fF), each with its reason, so `signoff run
+signoff/neve_sar.toml` reports SIGNOFF OPEN, not SIGNOFF PASS; signoff/cdac_array.toml,
+signoff/comparator.toml and signoff/boot_switch.toml end in SIGNOFF PASS. Six faults are
+planted (tests/faults/) and caught by sign-off: three in circuits (the power-down header's
+phase, which fails pd_current; the comparator's output isolation tied to vss in its layout and
+schematic alike, which fails pd_decay_current; a b2b driver pull-down on b3b's input, a
 state-dependent crowbar that the model's parameters can't absorb, which fails
-model_charge_agreement), one in the logic (Rule Y of an Encode slice on its own bit pair,
-which fails logic_code_errors) and two in layout scripts (a strap of the array on the wrong
-group, caught by LVS in signoff/cdac_array.toml; one finger of the comparator's input pair
-with its drain on the other side, caught by LVS in signoff/comparator.toml). A seventh,
-the array's met5 keep-out left out of the layout script, is caught by the project's own
-keep-out check in `make layout` (tests/test_cdac_layout.py).
+model_charge_agreement), one in the logic (Rule Y of an Encode slice on its own bit pair, which
+fails logic_code_errors) and two in layout scripts (a strap of the array on the wrong group,
+caught by LVS in signoff/cdac_array.toml; one finger of the comparator's input pair with its
+drain on the other side, caught by LVS in signoff/comparator.toml). A seventh, the array's met5
+keep-out left out of the layout script, is caught by the project's own keep-out check in `make
+layout` (tests/test_cdac_layout.py).

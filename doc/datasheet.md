@@ -13,7 +13,7 @@ search on the same DAC.
 - split CDAC of 512 units of cap_mim_m3_1 a side, drawn in common-centroid with a dummy ring; comparator and sampling switches drawn too
 - double-tail dynamic comparator, input pair in weak inversion as a cross-quad, supply switched off and clock held in power-down
 - RLSB-first search: code 17 to 18 in 4 bit-cycles, 511 to 514 in 5
-- 0.60 uW on AVDD and VREF and 2.92 uW on DVDD on +/-3 LSB steps at mid-scale (tt); in power-down 0.37 nA on AVDD and VREF, and 32 nA of logic with CLK running (tt)
+- 0.60 uW on AVDD (analog part) and VREF and 2.92 uW on DVDD on +/-3 LSB steps at mid-scale (tt); in power-down 0.37 nA on AVDD (analog part) and VREF, and 32 nA of logic with CLK running (tt)
 - on-chip VCM (AVDD/2) with fast precharge: first code 10 us after PD falls
 - synthesisable conversion logic behind one root clock gate, closed in power-down
 
@@ -71,23 +71,23 @@ is described in doc/blocks/flow.md), except the model's linearity ("linearity":
 | Top-plate capacitance to fixed nodes, one side (architecture's budget 20 fF) | 28.1 | 28.7 | 29.4 | fF | extracted | top_plate |
 | SNDR, 1 kHz full-scale tone, 4096 samples | 60.48 | 60.94 | 61.17 | dB | model | model |
 | ENOB | 9.75 | 9.83 | 9.87 | bit | model | model |
-| AVDD power, +/-3 LSB steps at mid-scale, RLSB-first | | 0.547 | | uW | extracted | step |
+| AVDD power (analog part), +/-3 LSB steps at mid-scale, RLSB-first | | 0.547 | | uW | extracted | step |
 | VREF power, same steps, RLSB-first | | 0.050 | | uW | extracted | step |
-| AVDD plus VREF, same steps, RLSB-first (limit 2.5 uW) | | 0.597 | | uW | extracted | step |
-| AVDD power, same steps, MSB-first | | 0.738 | | uW | extracted | step |
+| AVDD (analog part) plus VREF, same steps, RLSB-first; the logic on the tied pin is not counted | | 0.597 | | uW | extracted | step |
+| AVDD power (analog part), same steps, MSB-first | | 0.738 | | uW | extracted | step |
 | VREF power, same steps, MSB-first | | 2.375 | | uW | extracted | step |
 | DVDD power, same steps, RLSB-first | | 2.92 | | uW | flow | flow |
 | DVDD power, same steps, MSB-first | | 3.89 | | uW | flow | flow |
-| Macro power, AVDD, VREF and DVDD, same steps, RLSB-first | | 3.52 | | uW | extracted and flow | step, flow |
+| Macro power, AVDD, VREF and DVDD, same steps, RLSB-first (the specification's row on the tied pin, limit 2.5 uW, missed) | | 3.52 | | uW | extracted and flow | step, flow |
 | Walden figure of merit, P / (2^ENOB fs), macro, RLSB-first steps | | 61.9 | | fJ/step | extracted, flow and model | step, flow, model |
 | Walden figure of merit, AVDD and VREF alone | | 10.5 | | fJ/step | extracted and model | step, model |
-| AVDD current in power-down, START high, CLK running | 0.247 | 0.321 | 1.65 | nA | extracted | pd |
+| AVDD current (analog part) in power-down, START high, CLK running | 0.247 | 0.321 | 1.65 | nA | extracted | pd |
 | VREF current in power-down | 0.045 | 0.049 | 0.102 | nA | extracted | pd |
 | DVDD current in power-down, CLK running, START high | | 32.0 | 285.7 | nA | flow (tt), transistors (ff_hot) | flow |
 | DVDD current in power-down, CLK stopped (leakage) | | 2.3 | 249.2 | nA | flow (tt), transistors (ff_hot) | flow |
-| Macro current in power-down, AVDD, VREF and DVDD, CLK running | | 32.4 | 287.4 | nA | extracted, flow and transistors | pd, flow |
-| AVDD plus VREF in power-down, tt at 70 C | | 0.510 | | nA | extracted | pd |
-| VCM within 1 mV after PD falls | 1.16 | 1.40 | 1.71 | us | extracted | wake |
+| Macro current in power-down, AVDD, VREF and DVDD, CLK running (the specification's row on the tied pin, limit 100 nA, missed at ff_hot) | | 32.4 | 287.4 | nA | extracted, flow and transistors | pd, flow |
+| AVDD (analog part) plus VREF in power-down, tt at 70 C | | 0.510 | | nA | extracted | pd |
+| VCM within 1 mV after PD falls, 2 pF on VCM, PD falling 0.2 us before a rising CLK edge; the time from PD to the next rising edge adds to it | 1.16 | 1.40 | 1.71 | us | extracted | wake |
 | First conversion 10 us after PD falls, error to the settled code | | 1 | 1 | LSB | extracted | wake |
 | Area, one CDAC array (201.8 um x 140.7 um) | | 28,397 | | um^2 | layout | cdac_array configuration |
 | Area, comparator (17.7 um x 24.5 um) | | 437 | | um^2 | layout | comparator configuration |
@@ -101,19 +101,20 @@ array without mismatch and the comparator noise (0.11 LSB rms in that run, 16 sa
 of the scatter is noise; the array's mismatch is in the cdac_dnl row. The model follows the
 transistors' VREF charge to 0.12 to 0.42 % on the step sequence (row model_charge_agreement).
 
-The whole macro on the RLSB-first steps draws 0.60 uW on AVDD and VREF and 2.92 uW on DVDD
-at tt, 3.52 uW in all. That is above the 2.5 uW that the specification means the macro to draw;
-the specification's row (AVDD plus VREF) is met, and the logic is over its 1.0 uW budget
-(doc/notes/logic-power.md). The figure of merit takes ENOB from the model at tt (9.84 bit) and
-fs = 62.5 kS/s. In power-down the root clock gate closes, and with CLK running the logic draws
-32 nA at tt; at ff_hot its leakage of 249 nA dominates, so the tied pin draws about 287 nA
-against the specification's 100 nA (doc/notes/logic-pd-leakage.md). The analog part draws
-0.3 to 1.7 nA in power-down: the comparator's clock stands high then, behind a kit OR gate
-with PD. The step bench runs at tt
-only, and the logic's power-down current at ss_cold was not run; the ff_hot DVDD figures are
-the routed netlist on transistors, the tt ones OpenSTA's. The macro's area is not given: the
-CDAC arrays, the comparator, the sampling switches and the logic are drawn; the divider, the
-drivers, the power-down block and the top-level floorplan are not.
+The whole macro on the RLSB-first steps draws 0.60 uW on AVDD and VREF and 2.92 uW on DVDD at
+tt, 3.52 uW in all. The specification's row (AVDD plus VREF, with the logic on the tied pin) is
+missed against its 2.5 uW; the analog part alone draws 0.60 uW, and the logic is over its 1.0
+uW budget (doc/notes/logic-power.md). The figure of merit takes ENOB from the model at tt (9.83
+bit) and fs = 62.5 kS/s. In power-down the root clock gate closes, and with CLK running the
+logic draws 32 nA at tt; at ff_hot its leakage of 249 nA dominates
+(doc/notes/logic-pd-leakage.md). The specification's power-down row (AVDD plus VREF, with the
+logic on the tied pin) is therefore missed at ff_hot, about 287 nA against 100 nA; the analog
+part alone draws 0.3 to 1.7 nA in power-down, with the comparator's clock held high behind a
+kit OR gate with PD. The step bench runs at tt only, and the logic's power-down current at
+ss_cold was not run; the ff_hot DVDD figures are the routed netlist on transistors, the tt ones
+OpenSTA's. The macro's area is not given: the CDAC arrays, the comparator, the sampling
+switches and the logic are drawn; the divider, the drivers, the power-down block and the
+top-level floorplan are not.
 
 The offset is untrimmed. Over 20 draws at tt on the extracted comparator its mean is 1.55 mV
 and its sigma 8.09 mV (4.54 mV on the schematic; the kit's threshold mismatch puts both near
@@ -133,6 +134,12 @@ and sequence rows hold with it.
 - Tie DVDD to AVDD; the AVDD pin then carries the logic's current as well.
 - In power-down only the logic's root clock gate sees CLK (32 nA at tt); stopping CLK saves that, not the leakage.
 - Drive INP and INN from at most 1 kohm, the source impedance of the conversion benches.
+- ngspice's DC operating point of a netlist containing vcm_divider can settle in a false
+  state of the kit's res_xhigh_po model, with a string segment or the reconnect-delay
+  resistor far outside the rails. VCM then sits far from AVDD/2, or AVDD draws milliamperes,
+  for the whole run. To avoid it, set .nodeset of held and hold_low to 0 V and of the string
+  nodes (top1 to top6, center, bottom1 to bottom6) to their divided levels, or start the run
+  from a supply ramp.
 
 ## Power against operating code
 
