@@ -61,7 +61,8 @@ The figures below come from the run of `signoff run signoff/neve_sar.toml` in `.
 clean clone of commit 0ce28a2 (report in build/signoff/neve_sar/spec/table.md and values.csv).
 The CI runs of d3d3a00 and 58b470c printed the same values to the digit; only the run times
 differ. The layout scripts' shared helpers (e68cd52) leave every GDS shape and label as it
-was, and commits after 58b470c change documents only.
+was, and commits after 58b470c change documents and the pending list only; the CI run of
+9deada8 gave the same figures in every row of the table below.
 Every analog block is transistors and the logic runs in d_cosim. In every transistor run the
 capacitor array, the comparator and the sampling switches are their extracted layouts
 (capacitance only; "extracted" below); the drivers, the divider, the power-down block and the
@@ -223,25 +224,29 @@ The same run printed these figures, which no row judges:
 | VALID pulses while PD is high | 0 | 0 | 0 | pd |
 
 Each ngspice run uses one thread, with eight runs at once on eight cores. The whole-circuit
-benches took this much ngspice analysis time in the CI runs of 0ce28a2, d3d3a00 and 58b470c:
+benches took this much ngspice analysis time in the CI runs of 0ce28a2, d3d3a00, 58b470c and
+9deada8:
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| dc (16 frames) | 590, 529, 510 s | 611, 522, 467 s | 667, 559, 503 s |
-| sequence (15 frames) | 559, 474, 458 s | 543, 464, 453 s | 587, 508, 454 s |
-| step (18 frames) | 590, 531, 509 s | | |
-| wake (3 frames) | 212, 158, 159 s | 156, 118, 115 s | 121, 110, 104 s |
-| pd | 51, 50, 43 s | 41, 61, 45 s | 45, 49, 48 s |
+| dc (16 frames) | 590, 529, 510, 900 s | 611, 522, 467, 995 s | 667, 559, 503, 1014 s |
+| sequence (15 frames) | 559, 474, 458, 894 s | 543, 464, 453, 867 s | 587, 508, 454, 882 s |
+| step (18 frames) | 590, 531, 509, 1012 s | | |
+| wake (3 frames) | 212, 158, 159, 304 s | 156, 118, 115, 234 s | 121, 110, 104, 183 s |
+| pd | 51, 50, 43, 62 s | 41, 61, 45, 99 s | 45, 49, 48, 81 s |
 
 In the runs of d3d3a00 and 58b470c every bench kept to the 10 minutes, a third of sign-off's
 30-minute time-out, that each bench is meant to keep to; in that of 0ce28a2 dc at ss_cold and
 ff_hot did not, and in that of 01a9e30 (the same blocks) dc and step took up to 780 s. The
-machine ran slower in this session than in earlier ones, and by up to 30 % from one run to
-the next; the drawn blocks do not cause it. The same dc deck at ff_hot took 387 s in the CI
-run of 6fc41ae; in this session, run side by side at the same time, it took 870 s with the
-netlists of 6fc41ae (schematic comparator and switches) and 740 s with the extracted
-comparator (doc/notes/bench-time.md). The flow bench took 170, 171 and 167 s for the ORFS
-flow and 327, 414 and 315 s for its transistor-level power-down run. With ngspice's default of two
+run of 9deada8 ran the decks of 58b470c (only documents changed between them) and took 1.9
+times the analysis time, 10711 s against 5595 s over the 132 runs of signoff/neve_sar.toml:
+dc and step took up to 1014 s, a margin of 1.8 to the time-out, not 3, so ci:bench_time
+stands in signoff/pending. The drawn blocks do not cause the spread; the machine's speed
+varies from run to run. The same dc deck at ff_hot took 387 s in the CI run of 6fc41ae; run
+side by side at the same time, it took 870 s with the netlists of 6fc41ae (schematic
+comparator and switches) and 740 s with the extracted comparator (doc/notes/bench-time.md).
+The flow bench took 170, 171, 167 and 239 s for the ORFS flow and 327, 414, 315 and 557 s
+for its transistor-level power-down run in the same four runs. With ngspice's default of two
 threads a run, sixteen threads shared the eight cores and stalled each other;
 doc/notes/bench-time.md gives that cause and the tolerances that were tried and left,
 because each moved codes.
@@ -324,7 +329,10 @@ HOME on 8 cores it took 1419 s in all. signoff/neve_sar.toml took 1388 s (993 s 
 rows, 394 s for the four planted faults; 7155 CPU s, of which 5595 s were the ngspice
 analysis of its 132 runs); beside it signoff/boot_switch.toml took 229 s,
 signoff/cdac_array.toml 49 s, signoff/comparator.toml 21 s and the tests 137 s. The runs on
-0ce28a2 and d3d3a00 took 1548 and 1594 s. The rows are
+0ce28a2 and d3d3a00 took 1548 and 1594 s. The run on 9deada8, with the same decks on a
+machine that ran them at about half the speed, took 2329 s: signoff/neve_sar.toml 2295 s
+(1767 s for the rows, 528 s for the faults; 12534 CPU s), signoff/boot_switch.toml 479 s and
+the tests 179 s. The rows are
 bound by the whole-circuit runs over eight slots, the faults by the model bench, whose replay
 takes about 130 s a corner.
 
@@ -336,8 +344,9 @@ it). These are the power on the steps, 3.52 uW against 2.5 uW at tt, and the pow
 at ff_hot, about 287 nA against 100 nA. The analog part alone draws 0.60 uW and at most 1.75
 nA. The goals macro_step_power and macro_pd_current stand for these two rows in
 signoff/pending, with the project's rows logic_power (2.92 uW against 1.0 uW on the steps),
-logic_pd_current_hot (286 nA against 60 nA at ff_hot, mostly leakage) and top_plate_parasitic
-(about 29 fF against the architecture's 20 fF), each with its reason, so `signoff run
+logic_pd_current_hot (286 nA against 60 nA at ff_hot, mostly leakage), top_plate_parasitic
+(about 29 fF against the architecture's 20 fF) and ci:bench_time (whole-circuit runs of up to
+1014 s against their 10-minute aim), each with its reason, so `signoff run
 signoff/neve_sar.toml` reports SIGNOFF OPEN, not SIGNOFF PASS; signoff/cdac_array.toml,
 signoff/comparator.toml and signoff/boot_switch.toml end in SIGNOFF PASS. Six faults are
 planted (tests/faults/) and caught by sign-off: three in circuits (the power-down header's

@@ -96,5 +96,12 @@ to the next:
   by side, and 107 s with the schematic one alone on the machine: the extracted netlist
   costs no time, and neither does the machine's load.
 
+The CI run of 9deada8 ran the same decks as that of 58b470c (only documents changed) and took
+1.9 times the analysis time, 10711 s against 5595 s over the 132 runs of
+signoff/neve_sar.toml: dc 900, 995 and 1014 s, sequence 894, 867 and 882 s, step 1012 s and
+wake 304, 234 and 183 s. Every run finished inside sign-off's 30-minute time-out, but dc and
+step with a margin of 1.8, not 3; ci:bench_time stands in signoff/pending for it.
+
 No setting was changed for it. The tolerances tried above moved codes, and the benches'
-content is the specification's.
+content is the specification's. Splitting dc, sequence and step into decks of fewer frames
+would shorten each run; it was not tried.
