@@ -237,18 +237,19 @@ benches took this much ngspice analysis time in the CI runs of 0ce28a2, d3d3a00,
 
 In the runs of d3d3a00 and 58b470c every bench kept to the 10 minutes, a third of sign-off's
 30-minute time-out, that each bench is meant to keep to; in that of 0ce28a2 dc at ss_cold and
-ff_hot did not, and in that of 01a9e30 (the same blocks) dc and step took up to 780 s. The
-run of 9deada8 ran the decks of 58b470c (only documents changed between them) and took 1.9
-times the analysis time, 10711 s against 5595 s over the 132 runs of signoff/neve_sar.toml:
-dc and step took up to 1014 s, a margin of 1.8 to the time-out, not 3, so ci:bench_time
-stands in signoff/pending. The drawn blocks do not cause the spread; the machine's speed
-varies from run to run. The same dc deck at ff_hot took 387 s in the CI run of 6fc41ae; run
-side by side at the same time, it took 870 s with the netlists of 6fc41ae (schematic
-comparator and switches) and 740 s with the extracted comparator (doc/notes/bench-time.md).
-The flow bench took 170, 171, 167 and 239 s for the ORFS flow and 327, 414, 315 and 557 s
-for its transistor-level power-down run in the same four runs. With ngspice's default of two
-threads a run, sixteen threads shared the eight cores and stalled each other;
-doc/notes/bench-time.md gives that cause and the tolerances that were tried and left,
+ff_hot did not, and in that of 01a9e30 (the same blocks) dc and step took up to 780 s. The run
+of 9deada8 ran the decks of 58b470c (only documents changed between them) and took 1.9 times
+the analysis time, 10711 s against 5595 s over the 132 runs of signoff/neve_sar.toml: dc and
+step took up to 1014 s, a margin of 1.8 to the time-out, not 3, so ci:bench_time stands in
+signoff/pending. The run of 6ff529a, on the same decks again, took 7203 s of analysis: dc 624,
+638 and 652 s, sequence 618, 604 and 608 s, step 662 s. The drawn blocks do not cause the
+spread; the machine's speed varies from run to run. The same dc deck at ff_hot took 387 s in
+the CI run of 6fc41ae; run side by side at the same time, it took 870 s with the netlists of
+6fc41ae (schematic comparator and switches) and 740 s with the extracted comparator
+(doc/notes/bench-time.md). The flow bench took 170, 171, 167 and 239 s for the ORFS flow and
+327, 414, 315 and 557 s for its transistor-level power-down run in the same four runs. With
+ngspice's default of two threads a run, sixteen threads shared the eight cores and stalled each
+other; doc/notes/bench-time.md gives that cause and the tolerances that were tried and left,
 because each moved codes.
 
 The crossings of the specification's ranges (slow and cold, fast and hot at 1.62 V, and the
@@ -332,7 +333,8 @@ signoff/cdac_array.toml 49 s, signoff/comparator.toml 21 s and the tests 137 s. 
 0ce28a2 and d3d3a00 took 1548 and 1594 s. The run on 9deada8, with the same decks on a
 machine that ran them at about half the speed, took 2329 s: signoff/neve_sar.toml 2295 s
 (1767 s for the rows, 528 s for the faults; 12534 CPU s), signoff/boot_switch.toml 479 s and
-the tests 179 s. The rows are
+the tests 179 s. The run on 6ff529a (documents and the pending list changed) took 1711 s,
+signoff/neve_sar.toml 1677 s. The rows are
 bound by the whole-circuit runs over eight slots, the faults by the model bench, whose replay
 takes about 130 s a corner.
 

@@ -101,6 +101,8 @@ The CI run of 9deada8 ran the same decks as that of 58b470c (only documents chan
 signoff/neve_sar.toml: dc 900, 995 and 1014 s, sequence 894, 867 and 882 s, step 1012 s and
 wake 304, 234 and 183 s. Every run finished inside sign-off's 30-minute time-out, but dc and
 step with a margin of 1.8, not 3; ci:bench_time stands in signoff/pending for it.
+The CI run of 6ff529a, on the same decks again, took 7203 s of analysis: dc 624, 638 and
+652 s, sequence 618, 604 and 608 s and step 662 s.
 
 No setting was changed for it. The tolerances tried above moved codes, and the benches'
 content is the specification's. Splitting dc, sequence and step into decks of fewer frames
