@@ -61,8 +61,8 @@ The figures below come from the run of `signoff run signoff/neve_sar.toml` in `.
 clean clone of commit 0ce28a2 (report in build/signoff/neve_sar/spec/table.md and values.csv).
 The CI runs of d3d3a00 and 58b470c printed the same values to the digit; only the run times
 differ. The layout scripts' shared helpers (e68cd52) leave every GDS shape and label as it
-was, and commits after 58b470c change documents and the pending list only; the CI run of
-9deada8 gave the same figures in every row of the table below.
+was, and commits after 58b470c change documents and the pending list only; the CI runs of
+9deada8 and 6ff529a gave the same figures in every row of the table below.
 Every analog block is transistors and the logic runs in d_cosim. In every transistor run the
 capacitor array, the comparator and the sampling switches are their extracted layouts
 (capacitance only; "extracted" below); the drivers, the divider, the power-down block and the
@@ -237,20 +237,16 @@ benches took this much ngspice analysis time in the CI runs of 0ce28a2, d3d3a00,
 
 In the runs of d3d3a00 and 58b470c every bench kept to the 10 minutes, a third of sign-off's
 30-minute time-out, that each bench is meant to keep to; in that of 0ce28a2 dc at ss_cold and
-ff_hot did not, and in that of 01a9e30 (the same blocks) dc and step took up to 780 s. The run
-of 9deada8 ran the decks of 58b470c (only documents changed between them) and took 1.9 times
-the analysis time, 10711 s against 5595 s over the 132 runs of signoff/neve_sar.toml: dc and
-step took up to 1014 s, a margin of 1.8 to the time-out, not 3, so ci:bench_time stands in
-signoff/pending. The run of 6ff529a, on the same decks again, took 7203 s of analysis: dc 624,
-638 and 652 s, sequence 618, 604 and 608 s, step 662 s. The drawn blocks do not cause the
-spread; the machine's speed varies from run to run. The same dc deck at ff_hot took 387 s in
-the CI run of 6fc41ae; run side by side at the same time, it took 870 s with the netlists of
-6fc41ae (schematic comparator and switches) and 740 s with the extracted comparator
-(doc/notes/bench-time.md). The flow bench took 170, 171, 167 and 239 s for the ORFS flow and
-327, 414, 315 and 557 s for its transistor-level power-down run in the same four runs. With
-ngspice's default of two threads a run, sixteen threads shared the eight cores and stalled each
-other; doc/notes/bench-time.md gives that cause and the tolerances that were tried and left,
-because each moved codes.
+ff_hot did not, and in that of 01a9e30 (the same blocks) dc and step took up to 780 s. The runs
+of 9deada8 and 6ff529a ran the decks of 58b470c unchanged and took up to 1014 and 662 s, so
+ci:bench_time stands in signoff/pending; the machine's speed, not the circuits, sets the spread
+(doc/notes/bench-time.md). The same dc deck at ff_hot took 387 s in the CI run of 6fc41ae; run
+side by side at the same time, it took 870 s with the netlists of 6fc41ae (schematic comparator
+and switches) and 740 s with the extracted comparator (doc/notes/bench-time.md). The flow bench
+took 170, 171, 167 and 239 s for the ORFS flow and 327, 414, 315 and 557 s for its
+transistor-level power-down run in the same four runs. With ngspice's default of two threads a
+run, sixteen threads shared the eight cores and stalled each other; doc/notes/bench-time.md
+gives that cause and the tolerances that were tried and left, because each moved codes.
 
 The crossings of the specification's ranges (slow and cold, fast and hot at 1.62 V, and the
 passives against the transistors) are run outside CI by `make crossings`, which writes
@@ -341,20 +337,21 @@ takes about 130 s a corner.
 ## Status
 
 Every row of the specification is built, with the array, the comparator and the sampling
-switches extracted. Two are missed because the AVDD pin also carries the logic (DVDD is tied to
-it). These are the power on the steps, 3.52 uW against 2.5 uW at tt, and the power-down current
-at ff_hot, about 287 nA against 100 nA. The analog part alone draws 0.60 uW and at most 1.75
-nA. The goals macro_step_power and macro_pd_current stand for these two rows in
-signoff/pending, with the project's rows logic_power (2.92 uW against 1.0 uW on the steps),
-logic_pd_current_hot (286 nA against 60 nA at ff_hot, mostly leakage), top_plate_parasitic
-(about 29 fF against the architecture's 20 fF) and ci:bench_time (whole-circuit runs of up to
-1014 s against their 10-minute aim), each with its reason, so `signoff run
-signoff/neve_sar.toml` reports SIGNOFF OPEN, not SIGNOFF PASS; signoff/cdac_array.toml,
-signoff/comparator.toml and signoff/boot_switch.toml end in SIGNOFF PASS. Six faults are
-planted (tests/faults/) and caught by sign-off: three in circuits (the power-down header's
-phase, which fails pd_current; the comparator's output isolation tied to vss in its layout and
-schematic alike, which fails pd_decay_current; a b2b driver pull-down on b3b's input, a
-state-dependent crowbar that the model's parameters can't absorb, which fails
+switches extracted; the figures here are those of the CI run of 0ce28a2, which the later runs
+repeated. Two are missed because the AVDD pin also carries the logic (DVDD is tied to it).
+These are the power on the steps, 3.52 uW against 2.5 uW at tt, and the power-down current at
+ff_hot, about 287 nA against 100 nA. The analog part alone draws 0.60 uW and at most 1.75 nA.
+The goals macro_step_power and macro_pd_current stand for these two rows in signoff/pending,
+with the project's rows logic_power (2.92 uW against 1.0 uW on the steps), logic_pd_current_hot
+(286 nA against 60 nA at ff_hot, mostly leakage), top_plate_parasitic (about 29 fF against the
+architecture's 20 fF) and ci:bench_time (whole-circuit runs of up to 1014 s in the CI run of
+9deada8 and 662 s in that of 6ff529a, against their 10-minute aim), each with its reason, so
+`signoff run signoff/neve_sar.toml` reports SIGNOFF OPEN, not SIGNOFF PASS;
+signoff/cdac_array.toml, signoff/comparator.toml and signoff/boot_switch.toml end in SIGNOFF
+PASS. Six faults are planted (tests/faults/) and caught by sign-off: three in circuits (the
+power-down header's phase, which fails pd_current; the comparator's output isolation tied to
+vss in its layout and schematic alike, which fails pd_decay_current; a b2b driver pull-down on
+b3b's input, a state-dependent crowbar that the model's parameters can't absorb, which fails
 model_charge_agreement), one in the logic (Rule Y of an Encode slice on its own bit pair, which
 fails logic_code_errors) and two in layout scripts (a strap of the array on the wrong group,
 caught by LVS in signoff/cdac_array.toml; one finger of the comparator's input pair with its
