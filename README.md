@@ -62,7 +62,7 @@ clean clone of commit 0ce28a2 (report in build/signoff/neve_sar/spec/table.md an
 The CI runs of d3d3a00 and 58b470c printed the same values to the digit; only the run times
 differ. The layout scripts' shared helpers (e68cd52) leave every GDS shape and label as it
 was, and commits after 58b470c change documents and the pending list only; the CI runs of
-9deada8 and 6ff529a gave the same figures in every row of the table below.
+9deada8, 6ff529a and e819205 gave the same figures in every row of the table below.
 Every analog block is transistors and the logic runs in d_cosim. In every transistor run the
 capacitor array, the comparator and the sampling switches are their extracted layouts
 (capacitance only; "extracted" below); the drivers, the divider, the power-down block and the
@@ -238,15 +238,16 @@ benches took this much ngspice analysis time in the CI runs of 0ce28a2, d3d3a00,
 In the runs of d3d3a00 and 58b470c every bench kept to the 10 minutes, a third of sign-off's
 30-minute time-out, that each bench is meant to keep to; in that of 0ce28a2 dc at ss_cold and
 ff_hot did not, and in that of 01a9e30 (the same blocks) dc and step took up to 780 s. The runs
-of 9deada8 and 6ff529a ran the decks of 58b470c unchanged and took up to 1014 and 662 s, so
-ci:bench_time stands in signoff/pending; the machine's speed, not the circuits, sets the spread
-(doc/notes/bench-time.md). The same dc deck at ff_hot took 387 s in the CI run of 6fc41ae; run
-side by side at the same time, it took 870 s with the netlists of 6fc41ae (schematic comparator
-and switches) and 740 s with the extracted comparator (doc/notes/bench-time.md). The flow bench
-took 170, 171, 167 and 239 s for the ORFS flow and 327, 414, 315 and 557 s for its
-transistor-level power-down run in the same four runs. With ngspice's default of two threads a
-run, sixteen threads shared the eight cores and stalled each other; doc/notes/bench-time.md
-gives that cause and the tolerances that were tried and left, because each moved codes.
+of 9deada8, 6ff529a and e819205 ran the decks of 58b470c unchanged and took up to 1014, 662 and
+541 s, so ci:bench_time stands in signoff/pending; the machine's speed, not the circuits, sets
+the spread (doc/notes/bench-time.md). The same dc deck at ff_hot took 387 s in the CI run of
+6fc41ae; run side by side at the same time, it took 870 s with the netlists of 6fc41ae
+(schematic comparator and switches) and 740 s with the extracted comparator
+(doc/notes/bench-time.md). The flow bench took 170, 171, 167 and 239 s for the ORFS flow and
+327, 414, 315 and 557 s for its transistor-level power-down run in the same four runs. With
+ngspice's default of two threads a run, sixteen threads shared the eight cores and stalled each
+other; doc/notes/bench-time.md gives that cause and the tolerances that were tried and left,
+because each moved codes.
 
 The crossings of the specification's ranges (slow and cold, fast and hot at 1.62 V, and the
 passives against the transistors) are run outside CI by `make crossings`, which writes
@@ -316,23 +317,23 @@ and `make plots` redraws the datasheet's plots from the run folders of `make sig
 | matplotlib (optional) | the datasheet's plots, outside CI |
 | sky130A under $PDK_ROOT | device models, sky130_fd_sc_hd cells and Liberty |
 
-`.ci/run` installs Icarus Verilog from Debian if missing and the Python packages through
-`make python-deps`, takes ORFS from /opt/orfs/flow when FLOW_HOME is not set, then builds,
-signs off every configuration in signoff/ with its wall and CPU time, prints the ngspice
-analysis time of every run and their sum, the pending list, and the output of `make test`.
-The four configurations and `make test` run side by side: the macro's on every core, each
-drawn block's on two and the tests on one. On a clean clone of commit 58b470c with an empty
-HOME on 8 cores it took 1419 s in all. signoff/neve_sar.toml took 1388 s (993 s for the
-rows, 394 s for the four planted faults; 7155 CPU s, of which 5595 s were the ngspice
-analysis of its 132 runs); beside it signoff/boot_switch.toml took 229 s,
-signoff/cdac_array.toml 49 s, signoff/comparator.toml 21 s and the tests 137 s. The runs on
-0ce28a2 and d3d3a00 took 1548 and 1594 s. The run on 9deada8, with the same decks on a
-machine that ran them at about half the speed, took 2329 s: signoff/neve_sar.toml 2295 s
-(1767 s for the rows, 528 s for the faults; 12534 CPU s), signoff/boot_switch.toml 479 s and
-the tests 179 s. The run on 6ff529a (documents and the pending list changed) took 1711 s,
-signoff/neve_sar.toml 1677 s. The rows are
-bound by the whole-circuit runs over eight slots, the faults by the model bench, whose replay
-takes about 130 s a corner.
+`.ci/run` installs Icarus Verilog from Debian if missing and the Python packages through `make
+python-deps`, takes ORFS from /opt/orfs/flow when FLOW_HOME is not set, then builds, signs off
+every configuration in signoff/ with its wall and CPU time, prints the ngspice analysis time of
+every run and their sum, the pending list, and the output of `make test`. The four
+configurations and `make test` run side by side: the macro's on every core, each drawn block's
+on two and the tests on one. On a clean clone of commit 58b470c with an empty HOME on 8 cores
+it took 1419 s in all. signoff/neve_sar.toml took 1388 s (993 s for the rows, 394 s for the
+four planted faults; 7155 CPU s, of which 5595 s were the ngspice analysis of its 132 runs);
+beside it signoff/boot_switch.toml took 229 s, signoff/cdac_array.toml 49 s,
+signoff/comparator.toml 21 s and the tests 137 s. The runs on 0ce28a2 and d3d3a00 took 1548 and
+1594 s. The run on 9deada8, with the same decks on a machine that ran them at about half the
+speed, took 2329 s: signoff/neve_sar.toml 2295 s (1767 s for the rows, 528 s for the faults;
+12534 CPU s), signoff/boot_switch.toml 479 s and the tests 179 s. The run on 6ff529a (documents
+and the pending list changed) took 1711 s, signoff/neve_sar.toml 1677 s, and the run on e819205
+1554 s, signoff/neve_sar.toml 1523 s (6082 s of ngspice analysis). The rows are bound by the
+whole-circuit runs over eight slots, the faults by the model bench, whose replay takes about
+130 s a corner.
 
 ## Status
 
@@ -345,13 +346,13 @@ The goals macro_step_power and macro_pd_current stand for these two rows in sign
 with the project's rows logic_power (2.92 uW against 1.0 uW on the steps), logic_pd_current_hot
 (286 nA against 60 nA at ff_hot, mostly leakage), top_plate_parasitic (about 29 fF against the
 architecture's 20 fF) and ci:bench_time (whole-circuit runs of up to 1014 s in the CI run of
-9deada8 and 662 s in that of 6ff529a, against their 10-minute aim), each with its reason, so
-`signoff run signoff/neve_sar.toml` reports SIGNOFF OPEN, not SIGNOFF PASS;
-signoff/cdac_array.toml, signoff/comparator.toml and signoff/boot_switch.toml end in SIGNOFF
-PASS. Six faults are planted (tests/faults/) and caught by sign-off: three in circuits (the
-power-down header's phase, which fails pd_current; the comparator's output isolation tied to
-vss in its layout and schematic alike, which fails pd_decay_current; a b2b driver pull-down on
-b3b's input, a state-dependent crowbar that the model's parameters can't absorb, which fails
+9deada8 and 662 s in that of 6ff529a against their 10-minute aim, 541 s in that of e819205),
+each with its reason, so `signoff run signoff/neve_sar.toml` reports SIGNOFF OPEN, not SIGNOFF
+PASS; signoff/cdac_array.toml, signoff/comparator.toml and signoff/boot_switch.toml end in
+SIGNOFF PASS. Six faults are planted (tests/faults/) and caught by sign-off: three in circuits
+(the power-down header's phase, which fails pd_current; the comparator's output isolation tied
+to vss in its layout and schematic alike, which fails pd_decay_current; a b2b driver pull-down
+on b3b's input, a state-dependent crowbar that the model's parameters can't absorb, which fails
 model_charge_agreement), one in the logic (Rule Y of an Encode slice on its own bit pair, which
 fails logic_code_errors) and two in layout scripts (a strap of the array on the wrong group,
 caught by LVS in signoff/cdac_array.toml; one finger of the comparator's input pair with its

@@ -102,7 +102,9 @@ signoff/neve_sar.toml: dc 900, 995 and 1014 s, sequence 894, 867 and 882 s, step
 wake 304, 234 and 183 s. Every run finished inside sign-off's 30-minute time-out, but dc and
 step with a margin of 1.8, not 3; ci:bench_time stands in signoff/pending for it.
 The CI run of 6ff529a, on the same decks again, took 7203 s of analysis: dc 624, 638 and
-652 s, sequence 618, 604 and 608 s and step 662 s.
+652 s, sequence 618, 604 and 608 s and step 662 s. That of e819205, on the same decks, took 6082 s:
+dc 511, 541 and 529 s, sequence 470, 483 and 497 s and step 537 s, within the 10 minutes.
+With two misses in the last three runs, ci:bench_time stays in signoff/pending.
 
 No setting was changed for it. The tolerances tried above moved codes, and the benches'
 content is the specification's. Splitting dc, sequence and step into decks of fewer frames
